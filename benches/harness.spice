@@ -1,0 +1,50 @@
+* gibkeysram bench harness: the macro with its clock buffer, input wiring and output loads
+* inputs arrive from kit cells outside; CLK is the buffered bench clock, for the logic too;
+* VDD_MACRO is the macro's own supply pin, so that a bench can meter it
+
+.subckt gibkeysram_harness CLK_SOURCE CLK PWR_EN CE WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 RDY VDD VDD_MACRO VSS
+
+* bench clock through a kit buffer and 30 fF of clock wire
+xclock CLK CLK_SOURCE VDD VSS sg13g2_buf_4
+cclock CLK VSS 30f
+
+xmacro CLK CE WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 PWR_EN RDY VDD_MACRO VSS gibkeysram
+
+* estimated input wire
+cpwr PWR_EN VSS 10f
+cce CE VSS 10f
+cwe WE VSS 10f
+ca0 A0 VSS 10f
+ca1 A1 VSS 10f
+ca2 A2 VSS 10f
+ca3 A3 VSS 10f
+ca4 A4 VSS 10f
+cd0 D0 VSS 10f
+cd1 D1 VSS 10f
+cd2 D2 VSS 10f
+cd3 D3 VSS 10f
+cd4 D4 VSS 10f
+cd5 D5 VSS 10f
+cd6 D6 VSS 10f
+cd7 D7 VSS 10f
+
+* each output loads a kit cell input and 20 fF of wire
+xload0 nc0 Q0 VDD VSS sg13g2_inv_1
+cq0 Q0 VSS 20f
+xload1 nc1 Q1 VDD VSS sg13g2_inv_1
+cq1 Q1 VSS 20f
+xload2 nc2 Q2 VDD VSS sg13g2_inv_1
+cq2 Q2 VSS 20f
+xload3 nc3 Q3 VDD VSS sg13g2_inv_1
+cq3 Q3 VSS 20f
+xload4 nc4 Q4 VDD VSS sg13g2_inv_1
+cq4 Q4 VSS 20f
+xload5 nc5 Q5 VDD VSS sg13g2_inv_1
+cq5 Q5 VSS 20f
+xload6 nc6 Q6 VDD VSS sg13g2_inv_1
+cq6 Q6 VSS 20f
+xload7 nc7 Q7 VDD VSS sg13g2_inv_1
+cq7 Q7 VSS 20f
+xloadrdy ncrdy RDY VDD VSS sg13g2_inv_1
+crdy RDY VSS 10f
+.ends gibkeysram_harness
