@@ -9,15 +9,12 @@ all: build
 
 build: harness check-generated
 
-# the array netlist is generated; a stale committed copy fails the build
+GENERATED := cells/gibkeysram_array.spice benches/stored_array.ic benches/stored_macro.ic
+
+# generated netlists are committed; a stale copy fails the build
 check-generated:
-	$(PYTHON) scripts/gen_array.py build/gen/gibkeysram_array.spice
-	cmp build/gen/gibkeysram_array.spice cells/gibkeysram_array.spice
-
-build/gen:
-	mkdir -p $@
-
-check-generated: | build/gen
+	$(PYTHON) scripts/gen_array.py build/gen
+	for file in $(GENERATED); do cmp build/gen/$$file $$file || exit 1; done
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -61,70 +61,8 @@ xbsel sel0 slow vdd 0 sg13g2_buf_2
 xbwd wd slow vdd 0 sg13g2_buf_2
 xbhold hold slow vdd 0 sg13g2_buf_2
 
-.ic v(xarray.xbit_0_0.q)={vdd} v(xarray.xbit_0_0.qb)=0 v(xarray.xbit_0_1.q)=0 v(xarray.xbit_0_1.qb)={vdd} v(xarray.xbit_0_2.q)={vdd} v(xarray.xbit_0_2.qb)=0 v(xarray.xbit_0_3.q)=0 v(xarray.xbit_0_3.qb)={vdd}
-.ic v(xarray.xbit_0_4.q)={vdd} v(xarray.xbit_0_4.qb)=0 v(xarray.xbit_0_5.q)=0 v(xarray.xbit_0_5.qb)={vdd} v(xarray.xbit_0_6.q)={vdd} v(xarray.xbit_0_6.qb)=0 v(xarray.xbit_0_7.q)=0 v(xarray.xbit_0_7.qb)={vdd}
-.ic v(xarray.xbit_0_8.q)={vdd} v(xarray.xbit_0_8.qb)=0 v(xarray.xbit_0_9.q)=0 v(xarray.xbit_0_9.qb)={vdd} v(xarray.xbit_0_10.q)={vdd} v(xarray.xbit_0_10.qb)=0 v(xarray.xbit_0_11.q)=0 v(xarray.xbit_0_11.qb)={vdd}
-.ic v(xarray.xbit_0_12.q)={vdd} v(xarray.xbit_0_12.qb)=0 v(xarray.xbit_0_13.q)=0 v(xarray.xbit_0_13.qb)={vdd} v(xarray.xbit_0_14.q)={vdd} v(xarray.xbit_0_14.qb)=0 v(xarray.xbit_0_15.q)=0 v(xarray.xbit_0_15.qb)={vdd}
-.ic v(xarray.xbit_1_0.q)=0 v(xarray.xbit_1_0.qb)={vdd} v(xarray.xbit_1_1.q)={vdd} v(xarray.xbit_1_1.qb)=0 v(xarray.xbit_1_2.q)=0 v(xarray.xbit_1_2.qb)={vdd} v(xarray.xbit_1_3.q)={vdd} v(xarray.xbit_1_3.qb)=0
-.ic v(xarray.xbit_1_4.q)=0 v(xarray.xbit_1_4.qb)={vdd} v(xarray.xbit_1_5.q)={vdd} v(xarray.xbit_1_5.qb)=0 v(xarray.xbit_1_6.q)=0 v(xarray.xbit_1_6.qb)={vdd} v(xarray.xbit_1_7.q)={vdd} v(xarray.xbit_1_7.qb)=0
-.ic v(xarray.xbit_1_8.q)=0 v(xarray.xbit_1_8.qb)={vdd} v(xarray.xbit_1_9.q)={vdd} v(xarray.xbit_1_9.qb)=0 v(xarray.xbit_1_10.q)=0 v(xarray.xbit_1_10.qb)={vdd} v(xarray.xbit_1_11.q)={vdd} v(xarray.xbit_1_11.qb)=0
-.ic v(xarray.xbit_1_12.q)=0 v(xarray.xbit_1_12.qb)={vdd} v(xarray.xbit_1_13.q)={vdd} v(xarray.xbit_1_13.qb)=0 v(xarray.xbit_1_14.q)=0 v(xarray.xbit_1_14.qb)={vdd} v(xarray.xbit_1_15.q)={vdd} v(xarray.xbit_1_15.qb)=0
-.ic v(xarray.xbit_2_0.q)={vdd} v(xarray.xbit_2_0.qb)=0 v(xarray.xbit_2_1.q)=0 v(xarray.xbit_2_1.qb)={vdd} v(xarray.xbit_2_2.q)={vdd} v(xarray.xbit_2_2.qb)=0 v(xarray.xbit_2_3.q)=0 v(xarray.xbit_2_3.qb)={vdd}
-.ic v(xarray.xbit_2_4.q)={vdd} v(xarray.xbit_2_4.qb)=0 v(xarray.xbit_2_5.q)=0 v(xarray.xbit_2_5.qb)={vdd} v(xarray.xbit_2_6.q)={vdd} v(xarray.xbit_2_6.qb)=0 v(xarray.xbit_2_7.q)=0 v(xarray.xbit_2_7.qb)={vdd}
-.ic v(xarray.xbit_2_8.q)={vdd} v(xarray.xbit_2_8.qb)=0 v(xarray.xbit_2_9.q)=0 v(xarray.xbit_2_9.qb)={vdd} v(xarray.xbit_2_10.q)={vdd} v(xarray.xbit_2_10.qb)=0 v(xarray.xbit_2_11.q)=0 v(xarray.xbit_2_11.qb)={vdd}
-.ic v(xarray.xbit_2_12.q)={vdd} v(xarray.xbit_2_12.qb)=0 v(xarray.xbit_2_13.q)=0 v(xarray.xbit_2_13.qb)={vdd} v(xarray.xbit_2_14.q)={vdd} v(xarray.xbit_2_14.qb)=0 v(xarray.xbit_2_15.q)=0 v(xarray.xbit_2_15.qb)={vdd}
-.ic v(xarray.xbit_3_0.q)=0 v(xarray.xbit_3_0.qb)={vdd} v(xarray.xbit_3_1.q)={vdd} v(xarray.xbit_3_1.qb)=0 v(xarray.xbit_3_2.q)=0 v(xarray.xbit_3_2.qb)={vdd} v(xarray.xbit_3_3.q)={vdd} v(xarray.xbit_3_3.qb)=0
-.ic v(xarray.xbit_3_4.q)=0 v(xarray.xbit_3_4.qb)={vdd} v(xarray.xbit_3_5.q)={vdd} v(xarray.xbit_3_5.qb)=0 v(xarray.xbit_3_6.q)=0 v(xarray.xbit_3_6.qb)={vdd} v(xarray.xbit_3_7.q)={vdd} v(xarray.xbit_3_7.qb)=0
-.ic v(xarray.xbit_3_8.q)=0 v(xarray.xbit_3_8.qb)={vdd} v(xarray.xbit_3_9.q)={vdd} v(xarray.xbit_3_9.qb)=0 v(xarray.xbit_3_10.q)=0 v(xarray.xbit_3_10.qb)={vdd} v(xarray.xbit_3_11.q)={vdd} v(xarray.xbit_3_11.qb)=0
-.ic v(xarray.xbit_3_12.q)=0 v(xarray.xbit_3_12.qb)={vdd} v(xarray.xbit_3_13.q)={vdd} v(xarray.xbit_3_13.qb)=0 v(xarray.xbit_3_14.q)=0 v(xarray.xbit_3_14.qb)={vdd} v(xarray.xbit_3_15.q)={vdd} v(xarray.xbit_3_15.qb)=0
-.ic v(xarray.xbit_4_0.q)={vdd} v(xarray.xbit_4_0.qb)=0 v(xarray.xbit_4_1.q)=0 v(xarray.xbit_4_1.qb)={vdd} v(xarray.xbit_4_2.q)={vdd} v(xarray.xbit_4_2.qb)=0 v(xarray.xbit_4_3.q)=0 v(xarray.xbit_4_3.qb)={vdd}
-.ic v(xarray.xbit_4_4.q)={vdd} v(xarray.xbit_4_4.qb)=0 v(xarray.xbit_4_5.q)=0 v(xarray.xbit_4_5.qb)={vdd} v(xarray.xbit_4_6.q)={vdd} v(xarray.xbit_4_6.qb)=0 v(xarray.xbit_4_7.q)=0 v(xarray.xbit_4_7.qb)={vdd}
-.ic v(xarray.xbit_4_8.q)={vdd} v(xarray.xbit_4_8.qb)=0 v(xarray.xbit_4_9.q)=0 v(xarray.xbit_4_9.qb)={vdd} v(xarray.xbit_4_10.q)={vdd} v(xarray.xbit_4_10.qb)=0 v(xarray.xbit_4_11.q)=0 v(xarray.xbit_4_11.qb)={vdd}
-.ic v(xarray.xbit_4_12.q)={vdd} v(xarray.xbit_4_12.qb)=0 v(xarray.xbit_4_13.q)=0 v(xarray.xbit_4_13.qb)={vdd} v(xarray.xbit_4_14.q)={vdd} v(xarray.xbit_4_14.qb)=0 v(xarray.xbit_4_15.q)=0 v(xarray.xbit_4_15.qb)={vdd}
-.ic v(xarray.xbit_5_0.q)=0 v(xarray.xbit_5_0.qb)={vdd} v(xarray.xbit_5_1.q)={vdd} v(xarray.xbit_5_1.qb)=0 v(xarray.xbit_5_2.q)=0 v(xarray.xbit_5_2.qb)={vdd} v(xarray.xbit_5_3.q)={vdd} v(xarray.xbit_5_3.qb)=0
-.ic v(xarray.xbit_5_4.q)=0 v(xarray.xbit_5_4.qb)={vdd} v(xarray.xbit_5_5.q)={vdd} v(xarray.xbit_5_5.qb)=0 v(xarray.xbit_5_6.q)=0 v(xarray.xbit_5_6.qb)={vdd} v(xarray.xbit_5_7.q)={vdd} v(xarray.xbit_5_7.qb)=0
-.ic v(xarray.xbit_5_8.q)=0 v(xarray.xbit_5_8.qb)={vdd} v(xarray.xbit_5_9.q)={vdd} v(xarray.xbit_5_9.qb)=0 v(xarray.xbit_5_10.q)=0 v(xarray.xbit_5_10.qb)={vdd} v(xarray.xbit_5_11.q)={vdd} v(xarray.xbit_5_11.qb)=0
-.ic v(xarray.xbit_5_12.q)=0 v(xarray.xbit_5_12.qb)={vdd} v(xarray.xbit_5_13.q)={vdd} v(xarray.xbit_5_13.qb)=0 v(xarray.xbit_5_14.q)=0 v(xarray.xbit_5_14.qb)={vdd} v(xarray.xbit_5_15.q)={vdd} v(xarray.xbit_5_15.qb)=0
-.ic v(xarray.xbit_6_0.q)={vdd} v(xarray.xbit_6_0.qb)=0 v(xarray.xbit_6_1.q)=0 v(xarray.xbit_6_1.qb)={vdd} v(xarray.xbit_6_2.q)={vdd} v(xarray.xbit_6_2.qb)=0 v(xarray.xbit_6_3.q)=0 v(xarray.xbit_6_3.qb)={vdd}
-.ic v(xarray.xbit_6_4.q)={vdd} v(xarray.xbit_6_4.qb)=0 v(xarray.xbit_6_5.q)=0 v(xarray.xbit_6_5.qb)={vdd} v(xarray.xbit_6_6.q)={vdd} v(xarray.xbit_6_6.qb)=0 v(xarray.xbit_6_7.q)=0 v(xarray.xbit_6_7.qb)={vdd}
-.ic v(xarray.xbit_6_8.q)={vdd} v(xarray.xbit_6_8.qb)=0 v(xarray.xbit_6_9.q)=0 v(xarray.xbit_6_9.qb)={vdd} v(xarray.xbit_6_10.q)={vdd} v(xarray.xbit_6_10.qb)=0 v(xarray.xbit_6_11.q)=0 v(xarray.xbit_6_11.qb)={vdd}
-.ic v(xarray.xbit_6_12.q)={vdd} v(xarray.xbit_6_12.qb)=0 v(xarray.xbit_6_13.q)=0 v(xarray.xbit_6_13.qb)={vdd} v(xarray.xbit_6_14.q)={vdd} v(xarray.xbit_6_14.qb)=0 v(xarray.xbit_6_15.q)=0 v(xarray.xbit_6_15.qb)={vdd}
-.ic v(xarray.xbit_7_0.q)=0 v(xarray.xbit_7_0.qb)={vdd} v(xarray.xbit_7_1.q)={vdd} v(xarray.xbit_7_1.qb)=0 v(xarray.xbit_7_2.q)=0 v(xarray.xbit_7_2.qb)={vdd} v(xarray.xbit_7_3.q)={vdd} v(xarray.xbit_7_3.qb)=0
-.ic v(xarray.xbit_7_4.q)=0 v(xarray.xbit_7_4.qb)={vdd} v(xarray.xbit_7_5.q)={vdd} v(xarray.xbit_7_5.qb)=0 v(xarray.xbit_7_6.q)=0 v(xarray.xbit_7_6.qb)={vdd} v(xarray.xbit_7_7.q)={vdd} v(xarray.xbit_7_7.qb)=0
-.ic v(xarray.xbit_7_8.q)=0 v(xarray.xbit_7_8.qb)={vdd} v(xarray.xbit_7_9.q)={vdd} v(xarray.xbit_7_9.qb)=0 v(xarray.xbit_7_10.q)=0 v(xarray.xbit_7_10.qb)={vdd} v(xarray.xbit_7_11.q)={vdd} v(xarray.xbit_7_11.qb)=0
-.ic v(xarray.xbit_7_12.q)=0 v(xarray.xbit_7_12.qb)={vdd} v(xarray.xbit_7_13.q)={vdd} v(xarray.xbit_7_13.qb)=0 v(xarray.xbit_7_14.q)=0 v(xarray.xbit_7_14.qb)={vdd} v(xarray.xbit_7_15.q)={vdd} v(xarray.xbit_7_15.qb)=0
-.ic v(xarray.xbit_8_0.q)={vdd} v(xarray.xbit_8_0.qb)=0 v(xarray.xbit_8_1.q)=0 v(xarray.xbit_8_1.qb)={vdd} v(xarray.xbit_8_2.q)={vdd} v(xarray.xbit_8_2.qb)=0 v(xarray.xbit_8_3.q)=0 v(xarray.xbit_8_3.qb)={vdd}
-.ic v(xarray.xbit_8_4.q)={vdd} v(xarray.xbit_8_4.qb)=0 v(xarray.xbit_8_5.q)=0 v(xarray.xbit_8_5.qb)={vdd} v(xarray.xbit_8_6.q)={vdd} v(xarray.xbit_8_6.qb)=0 v(xarray.xbit_8_7.q)=0 v(xarray.xbit_8_7.qb)={vdd}
-.ic v(xarray.xbit_8_8.q)={vdd} v(xarray.xbit_8_8.qb)=0 v(xarray.xbit_8_9.q)=0 v(xarray.xbit_8_9.qb)={vdd} v(xarray.xbit_8_10.q)={vdd} v(xarray.xbit_8_10.qb)=0 v(xarray.xbit_8_11.q)=0 v(xarray.xbit_8_11.qb)={vdd}
-.ic v(xarray.xbit_8_12.q)={vdd} v(xarray.xbit_8_12.qb)=0 v(xarray.xbit_8_13.q)=0 v(xarray.xbit_8_13.qb)={vdd} v(xarray.xbit_8_14.q)={vdd} v(xarray.xbit_8_14.qb)=0 v(xarray.xbit_8_15.q)=0 v(xarray.xbit_8_15.qb)={vdd}
-.ic v(xarray.xbit_9_0.q)=0 v(xarray.xbit_9_0.qb)={vdd} v(xarray.xbit_9_1.q)={vdd} v(xarray.xbit_9_1.qb)=0 v(xarray.xbit_9_2.q)=0 v(xarray.xbit_9_2.qb)={vdd} v(xarray.xbit_9_3.q)={vdd} v(xarray.xbit_9_3.qb)=0
-.ic v(xarray.xbit_9_4.q)=0 v(xarray.xbit_9_4.qb)={vdd} v(xarray.xbit_9_5.q)={vdd} v(xarray.xbit_9_5.qb)=0 v(xarray.xbit_9_6.q)=0 v(xarray.xbit_9_6.qb)={vdd} v(xarray.xbit_9_7.q)={vdd} v(xarray.xbit_9_7.qb)=0
-.ic v(xarray.xbit_9_8.q)=0 v(xarray.xbit_9_8.qb)={vdd} v(xarray.xbit_9_9.q)={vdd} v(xarray.xbit_9_9.qb)=0 v(xarray.xbit_9_10.q)=0 v(xarray.xbit_9_10.qb)={vdd} v(xarray.xbit_9_11.q)={vdd} v(xarray.xbit_9_11.qb)=0
-.ic v(xarray.xbit_9_12.q)=0 v(xarray.xbit_9_12.qb)={vdd} v(xarray.xbit_9_13.q)={vdd} v(xarray.xbit_9_13.qb)=0 v(xarray.xbit_9_14.q)=0 v(xarray.xbit_9_14.qb)={vdd} v(xarray.xbit_9_15.q)={vdd} v(xarray.xbit_9_15.qb)=0
-.ic v(xarray.xbit_10_0.q)={vdd} v(xarray.xbit_10_0.qb)=0 v(xarray.xbit_10_1.q)=0 v(xarray.xbit_10_1.qb)={vdd} v(xarray.xbit_10_2.q)={vdd} v(xarray.xbit_10_2.qb)=0 v(xarray.xbit_10_3.q)=0 v(xarray.xbit_10_3.qb)={vdd}
-.ic v(xarray.xbit_10_4.q)={vdd} v(xarray.xbit_10_4.qb)=0 v(xarray.xbit_10_5.q)=0 v(xarray.xbit_10_5.qb)={vdd} v(xarray.xbit_10_6.q)={vdd} v(xarray.xbit_10_6.qb)=0 v(xarray.xbit_10_7.q)=0 v(xarray.xbit_10_7.qb)={vdd}
-.ic v(xarray.xbit_10_8.q)={vdd} v(xarray.xbit_10_8.qb)=0 v(xarray.xbit_10_9.q)=0 v(xarray.xbit_10_9.qb)={vdd} v(xarray.xbit_10_10.q)={vdd} v(xarray.xbit_10_10.qb)=0 v(xarray.xbit_10_11.q)=0 v(xarray.xbit_10_11.qb)={vdd}
-.ic v(xarray.xbit_10_12.q)={vdd} v(xarray.xbit_10_12.qb)=0 v(xarray.xbit_10_13.q)=0 v(xarray.xbit_10_13.qb)={vdd} v(xarray.xbit_10_14.q)={vdd} v(xarray.xbit_10_14.qb)=0 v(xarray.xbit_10_15.q)=0 v(xarray.xbit_10_15.qb)={vdd}
-.ic v(xarray.xbit_11_0.q)=0 v(xarray.xbit_11_0.qb)={vdd} v(xarray.xbit_11_1.q)={vdd} v(xarray.xbit_11_1.qb)=0 v(xarray.xbit_11_2.q)=0 v(xarray.xbit_11_2.qb)={vdd} v(xarray.xbit_11_3.q)={vdd} v(xarray.xbit_11_3.qb)=0
-.ic v(xarray.xbit_11_4.q)=0 v(xarray.xbit_11_4.qb)={vdd} v(xarray.xbit_11_5.q)={vdd} v(xarray.xbit_11_5.qb)=0 v(xarray.xbit_11_6.q)=0 v(xarray.xbit_11_6.qb)={vdd} v(xarray.xbit_11_7.q)={vdd} v(xarray.xbit_11_7.qb)=0
-.ic v(xarray.xbit_11_8.q)=0 v(xarray.xbit_11_8.qb)={vdd} v(xarray.xbit_11_9.q)={vdd} v(xarray.xbit_11_9.qb)=0 v(xarray.xbit_11_10.q)=0 v(xarray.xbit_11_10.qb)={vdd} v(xarray.xbit_11_11.q)={vdd} v(xarray.xbit_11_11.qb)=0
-.ic v(xarray.xbit_11_12.q)=0 v(xarray.xbit_11_12.qb)={vdd} v(xarray.xbit_11_13.q)={vdd} v(xarray.xbit_11_13.qb)=0 v(xarray.xbit_11_14.q)=0 v(xarray.xbit_11_14.qb)={vdd} v(xarray.xbit_11_15.q)={vdd} v(xarray.xbit_11_15.qb)=0
-.ic v(xarray.xbit_12_0.q)={vdd} v(xarray.xbit_12_0.qb)=0 v(xarray.xbit_12_1.q)=0 v(xarray.xbit_12_1.qb)={vdd} v(xarray.xbit_12_2.q)={vdd} v(xarray.xbit_12_2.qb)=0 v(xarray.xbit_12_3.q)=0 v(xarray.xbit_12_3.qb)={vdd}
-.ic v(xarray.xbit_12_4.q)={vdd} v(xarray.xbit_12_4.qb)=0 v(xarray.xbit_12_5.q)=0 v(xarray.xbit_12_5.qb)={vdd} v(xarray.xbit_12_6.q)={vdd} v(xarray.xbit_12_6.qb)=0 v(xarray.xbit_12_7.q)=0 v(xarray.xbit_12_7.qb)={vdd}
-.ic v(xarray.xbit_12_8.q)={vdd} v(xarray.xbit_12_8.qb)=0 v(xarray.xbit_12_9.q)=0 v(xarray.xbit_12_9.qb)={vdd} v(xarray.xbit_12_10.q)={vdd} v(xarray.xbit_12_10.qb)=0 v(xarray.xbit_12_11.q)=0 v(xarray.xbit_12_11.qb)={vdd}
-.ic v(xarray.xbit_12_12.q)={vdd} v(xarray.xbit_12_12.qb)=0 v(xarray.xbit_12_13.q)=0 v(xarray.xbit_12_13.qb)={vdd} v(xarray.xbit_12_14.q)={vdd} v(xarray.xbit_12_14.qb)=0 v(xarray.xbit_12_15.q)=0 v(xarray.xbit_12_15.qb)={vdd}
-.ic v(xarray.xbit_13_0.q)=0 v(xarray.xbit_13_0.qb)={vdd} v(xarray.xbit_13_1.q)={vdd} v(xarray.xbit_13_1.qb)=0 v(xarray.xbit_13_2.q)=0 v(xarray.xbit_13_2.qb)={vdd} v(xarray.xbit_13_3.q)={vdd} v(xarray.xbit_13_3.qb)=0
-.ic v(xarray.xbit_13_4.q)=0 v(xarray.xbit_13_4.qb)={vdd} v(xarray.xbit_13_5.q)={vdd} v(xarray.xbit_13_5.qb)=0 v(xarray.xbit_13_6.q)=0 v(xarray.xbit_13_6.qb)={vdd} v(xarray.xbit_13_7.q)={vdd} v(xarray.xbit_13_7.qb)=0
-.ic v(xarray.xbit_13_8.q)=0 v(xarray.xbit_13_8.qb)={vdd} v(xarray.xbit_13_9.q)={vdd} v(xarray.xbit_13_9.qb)=0 v(xarray.xbit_13_10.q)=0 v(xarray.xbit_13_10.qb)={vdd} v(xarray.xbit_13_11.q)={vdd} v(xarray.xbit_13_11.qb)=0
-.ic v(xarray.xbit_13_12.q)=0 v(xarray.xbit_13_12.qb)={vdd} v(xarray.xbit_13_13.q)={vdd} v(xarray.xbit_13_13.qb)=0 v(xarray.xbit_13_14.q)=0 v(xarray.xbit_13_14.qb)={vdd} v(xarray.xbit_13_15.q)={vdd} v(xarray.xbit_13_15.qb)=0
-.ic v(xarray.xbit_14_0.q)={vdd} v(xarray.xbit_14_0.qb)=0 v(xarray.xbit_14_1.q)=0 v(xarray.xbit_14_1.qb)={vdd} v(xarray.xbit_14_2.q)={vdd} v(xarray.xbit_14_2.qb)=0 v(xarray.xbit_14_3.q)=0 v(xarray.xbit_14_3.qb)={vdd}
-.ic v(xarray.xbit_14_4.q)={vdd} v(xarray.xbit_14_4.qb)=0 v(xarray.xbit_14_5.q)=0 v(xarray.xbit_14_5.qb)={vdd} v(xarray.xbit_14_6.q)={vdd} v(xarray.xbit_14_6.qb)=0 v(xarray.xbit_14_7.q)=0 v(xarray.xbit_14_7.qb)={vdd}
-.ic v(xarray.xbit_14_8.q)={vdd} v(xarray.xbit_14_8.qb)=0 v(xarray.xbit_14_9.q)=0 v(xarray.xbit_14_9.qb)={vdd} v(xarray.xbit_14_10.q)={vdd} v(xarray.xbit_14_10.qb)=0 v(xarray.xbit_14_11.q)=0 v(xarray.xbit_14_11.qb)={vdd}
-.ic v(xarray.xbit_14_12.q)={vdd} v(xarray.xbit_14_12.qb)=0 v(xarray.xbit_14_13.q)=0 v(xarray.xbit_14_13.qb)={vdd} v(xarray.xbit_14_14.q)={vdd} v(xarray.xbit_14_14.qb)=0 v(xarray.xbit_14_15.q)=0 v(xarray.xbit_14_15.qb)={vdd}
-.ic v(xarray.xbit_15_0.q)=0 v(xarray.xbit_15_0.qb)={vdd} v(xarray.xbit_15_1.q)={vdd} v(xarray.xbit_15_1.qb)=0 v(xarray.xbit_15_2.q)=0 v(xarray.xbit_15_2.qb)={vdd} v(xarray.xbit_15_3.q)={vdd} v(xarray.xbit_15_3.qb)=0
-.ic v(xarray.xbit_15_4.q)=0 v(xarray.xbit_15_4.qb)={vdd} v(xarray.xbit_15_5.q)={vdd} v(xarray.xbit_15_5.qb)=0 v(xarray.xbit_15_6.q)=0 v(xarray.xbit_15_6.qb)={vdd} v(xarray.xbit_15_7.q)={vdd} v(xarray.xbit_15_7.qb)=0
-.ic v(xarray.xbit_15_8.q)=0 v(xarray.xbit_15_8.qb)={vdd} v(xarray.xbit_15_9.q)={vdd} v(xarray.xbit_15_9.qb)=0 v(xarray.xbit_15_10.q)=0 v(xarray.xbit_15_10.qb)={vdd} v(xarray.xbit_15_11.q)={vdd} v(xarray.xbit_15_11.qb)=0
-.ic v(xarray.xbit_15_12.q)=0 v(xarray.xbit_15_12.qb)={vdd} v(xarray.xbit_15_13.q)={vdd} v(xarray.xbit_15_13.qb)=0 v(xarray.xbit_15_14.q)=0 v(xarray.xbit_15_14.qb)={vdd} v(xarray.xbit_15_15.q)={vdd} v(xarray.xbit_15_15.qb)=0
+.param stored=1
+.include $ROOT/benches/stored_array.ic
 .option method=gear
 
 .control
@@ -133,6 +71,5 @@ let array_current = -i(vdda) + (i(vmt0) + i(vmc0) + i(vmt1) + i(vmc1) + i(vmt2) 
 meas tran i_avg avg array_current from=25n to=30n
 let i_array = i_avg * 1e9
 echo "i_array_na = $&i_array"
-meas tran i_vdda avg i(vdda) from=25n to=30n
 .endc
 .end

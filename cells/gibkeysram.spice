@@ -1,5 +1,3 @@
-* gibkeysram: 256-bit dual-mode SRAM macro, top level wiring only
-
 .subckt gibkeysram CLK CE WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7
 + PWR_EN RDY VDD VSS
 

@@ -1,5 +1,3 @@
-* gibkeysram_ctrl: input latches, RDY sampling, clocking and replica sense timing
-
 .subckt gibkeysram_ctrl_latch D Q QB CK CKB VDD VSS
 * transparent while CK is low, holds while CK is high
 XTN D CKB X VSS sg13_lv_nmos w=0.30u l=0.13u

@@ -1,6 +1,3 @@
-* gibkeysram_decoder: 2+2 predecode and 16 wordline drivers on VDD
-* WL(i) = CLR or (WLEN and RA = i)
-
 .subckt gibkeysram_decoder_row PA PB WLEN CLRB WL VDD VSS
 * row select nand3, 4 + 4 predecode loads, so minimum-ish
 XPA SEL PA VDD VDD sg13_lv_pmos w=0.30u l=0.13u

@@ -1,6 +1,3 @@
-* gibkeysram_prewr: bitline precharge, hold and write drivers for 16 columns
-* column c carries bit c/2 and is selected by SEL(c mod 2)
-
 .subckt gibkeysram_prewr_column BL BLB PRE_B HOLD WE WD WDB VDD VSS
 * precharge: restores a written 30 fF bitline from 0 V in under 1 ns
 XPP BL PRE_B VDD VDD sg13_lv_pmos w=0.60u l=0.13u
