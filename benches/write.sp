@@ -70,28 +70,55 @@ let high = 0.9 * supply
 let low = 0.1 * supply
 let worst = 0
 let slowest_row = -1
+let qb_end = 0
+let points = length(time)
+let index = vector(points)
 let r = 0
-while r < 16
-  let tq = -1
-  let tqb = -1
+while r lt 16
   set cell = xc$&r
-  meas tran tq trig v(wl$&r) val=$&half rise=1 targ v({$cell}.q) val=$&high rise=1
-  meas tran tqb trig v(wl$&r) val=$&half rise=1 targ v({$cell}.qb) val=$&low fall=1
-  let done = tq
-  if tqb gt tq
-    let done = tqb
+
+  * first wordline rise, interpolated; the wordlines start high under uic
+  let up = v(wl$&r) gt half
+  let rising = up[1,points-1] gt up[0,points-2]
+  let i = vecmin(index[0,points-2] + points * (1 - rising)) + 1
+  let t_wl = 1
+  if i gt 0 and i lt points
+    let t_wl = time[i-1] + (half - v(wl$&r)[i-1]) * (time[i] - time[i-1]) / (v(wl$&r)[i] - v(wl$&r)[i-1])
   end
-  if tq lt 0 or tqb lt 0
-    let done = 10e-9
+
+  * q rises to 90% and qb falls to 10% after it; a cell that never flips reads as 20 ns
+  let done = 20e-9
+  let after = time gt t_wl
+  let i = vecmin(index + points * (1 - (v({$cell}.q) gt high) * after))
+  let j = vecmin(index + points * (1 - (v({$cell}.qb) lt low) * after))
+  if i gt 0 and i lt points and j gt 0 and j lt points
+    let tq = time[i-1] + (high - v({$cell}.q)[i-1]) * (time[i] - time[i-1]) / (v({$cell}.q)[i] - v({$cell}.q)[i-1]) - t_wl
+    let tqb = time[j-1] + (low - v({$cell}.qb)[j-1]) * (time[j] - time[j-1]) / (v({$cell}.qb)[j] - v({$cell}.qb)[j-1]) - t_wl
+    let done = tq
+    if tqb gt tq
+      let done = tqb
+    end
+  end
+  if done gt 20e-9
+    let done = 20e-9
+  end
+
+  * qb where the wordline falls, an analog figure beside the time
+  let down = (v(wl$&r) lt half) * after
+  let k = vecmin(index + points * (1 - down))
+  if k ge points
+    let k = points - 1
   end
   if done gt worst
     let worst = done
     let slowest_row = r
+    let qb_end = v({$cell}.qb)[k]
   end
   let r = r + 1
 end
 let t_write = worst * 1e9
 echo "t_write_ns = $&t_write"
 echo "slowest_row = $&slowest_row"
+echo "qb_end_v = $&qb_end"
 .endc
 .end
