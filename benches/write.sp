@@ -86,8 +86,8 @@ while r lt 16
     let t_wl = time[i-1] + (half - v(wl$&r)[i-1]) * (time[i] - time[i-1]) / (v(wl$&r)[i] - v(wl$&r)[i-1])
   end
 
-  * q rises to 90% and qb falls to 10% after it; a cell that never flips reads as 20 ns
-  let done = 20e-9
+  * q rises to 90% and qb falls to 10% after it; a cell that never flips reads as 10 ns
+  let done = 10e-9
   let after = time gt t_wl
   let i = vecmin(index + points * (1 - (v({$cell}.q) gt high) * after))
   let j = vecmin(index + points * (1 - (v({$cell}.qb) lt low) * after))
@@ -99,8 +99,8 @@ while r lt 16
       let done = tqb
     end
   end
-  if done gt 20e-9
-    let done = 20e-9
+  if done gt 10e-9
+    let done = 10e-9
   end
 
   * qb where the wordline falls, an analog figure beside the time

@@ -72,8 +72,8 @@ XRO RDY1 RDYS RDYSB CK CKB VDD VSS gibkeysram_ctrl_latch
 * hold every bitline low from CLR until RDY
 XHC CLR CLRB VDD VSS gibkeysram_ctrl_inv
 XHN CLRB RDY HOLDN VDD VSS gibkeysram_ctrl_nand2
-XHP HOLD HOLDN VDD VDD sg13_lv_pmos w=1.20u l=0.13u
-XHM HOLD HOLDN VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+XHP HOLD HOLDB VDD VDD sg13_lv_pmos w=1.20u l=0.13u
+XHM HOLD HOLDB VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 XHB HOLDN HOLDB VDD VSS gibkeysram_ctrl_inv
 
 * precharge while CLK is low and nothing holds; taken from the first clock stage so it ends
