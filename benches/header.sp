@@ -1,7 +1,9 @@
 gibkeysram_header bench: power-up, power-down clear and second power-up into the array
 .include $ROOT/cells/gibkeysram_array.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.option method=gear rshunt=1e12
+* lower chgtol so that truncation control covers the small latch nodes. At the default, one
+* long step across the step-done edge left the ready latch at its metastable point.
+.option method=gear rshunt=1e12 chgtol=1e-16
 
 .param ton1=100n toff=1.6u ton2=2.3u tend=3.4u
 
@@ -96,7 +98,8 @@ while row lt 16
   let row = row + 1
 end
 
-tran 2n 3.4u
+* 1 ns steps keep the integral of the ripple current accurate to well under 1 na
+tran 2n 3.4u 0 1n
 
 meas tran supply avg v(vdd_dig) from=10n to=90n
 let half = supply/2
@@ -136,7 +139,7 @@ let t_cells2 = 1
 let t_cleared = 1
 let gate_end = 1
 let droop = 1
-let i_ret = 1
+let q_ret = 1
 let clr_on = 0
 let clr_off = 1
 
@@ -154,7 +157,10 @@ meas tran t_cells2 when split_min=$&level90 rise=1 td=2.0u
 meas tran t_cleared when node_max=10m fall=1 td=1.6u
 let vdrop = v(vdd_hdr) - v(vdda)
 meas tran droop max vdrop from=1.29u to=1.40u
-meas tran i_ret avg i(vhdr) from=3.32u to=3.40u
+* integrate over whole ripple periods, crest to crest, because meas avg was off by up to 20 na
+* on the ripple current.
+meas tran q_ret integ i(vhdr) from=3.105u to=3.385u
+let i_ret = q_ret/280n
 meas tran gate_end avg v(xhdr.gate) from=3.32u to=3.40u
 meas tran clr_on max v(clr) from=1.7u to=2.2u
 meas tran clr_off max v(clr) from=1.0u to=1.5u

@@ -35,7 +35,7 @@ xd7drive d7 slow vdd 0 sg13g2_buf_2
 itherm vdd therm 1u
 xtherm therm therm 0 0 sg13_lv_nmos w=1u l=1u
 
-.option method=gear
+.option method=trap
 
 .control
 save v(rdy) v(therm)
@@ -71,7 +71,7 @@ save v(xh.xmacro.xarray.xbit_14_0.q) v(xh.xmacro.xarray.xbit_14_0.qb) v(xh.xmacr
 save v(xh.xmacro.xarray.xbit_14_8.q) v(xh.xmacro.xarray.xbit_14_8.qb) v(xh.xmacro.xarray.xbit_14_9.q) v(xh.xmacro.xarray.xbit_14_9.qb) v(xh.xmacro.xarray.xbit_14_10.q) v(xh.xmacro.xarray.xbit_14_10.qb) v(xh.xmacro.xarray.xbit_14_11.q) v(xh.xmacro.xarray.xbit_14_11.qb) v(xh.xmacro.xarray.xbit_14_12.q) v(xh.xmacro.xarray.xbit_14_12.qb) v(xh.xmacro.xarray.xbit_14_13.q) v(xh.xmacro.xarray.xbit_14_13.qb) v(xh.xmacro.xarray.xbit_14_14.q) v(xh.xmacro.xarray.xbit_14_14.qb) v(xh.xmacro.xarray.xbit_14_15.q) v(xh.xmacro.xarray.xbit_14_15.qb)
 save v(xh.xmacro.xarray.xbit_15_0.q) v(xh.xmacro.xarray.xbit_15_0.qb) v(xh.xmacro.xarray.xbit_15_1.q) v(xh.xmacro.xarray.xbit_15_1.qb) v(xh.xmacro.xarray.xbit_15_2.q) v(xh.xmacro.xarray.xbit_15_2.qb) v(xh.xmacro.xarray.xbit_15_3.q) v(xh.xmacro.xarray.xbit_15_3.qb) v(xh.xmacro.xarray.xbit_15_4.q) v(xh.xmacro.xarray.xbit_15_4.qb) v(xh.xmacro.xarray.xbit_15_5.q) v(xh.xmacro.xarray.xbit_15_5.qb) v(xh.xmacro.xarray.xbit_15_6.q) v(xh.xmacro.xarray.xbit_15_6.qb) v(xh.xmacro.xarray.xbit_15_7.q) v(xh.xmacro.xarray.xbit_15_7.qb)
 save v(xh.xmacro.xarray.xbit_15_8.q) v(xh.xmacro.xarray.xbit_15_8.qb) v(xh.xmacro.xarray.xbit_15_9.q) v(xh.xmacro.xarray.xbit_15_9.qb) v(xh.xmacro.xarray.xbit_15_10.q) v(xh.xmacro.xarray.xbit_15_10.qb) v(xh.xmacro.xarray.xbit_15_11.q) v(xh.xmacro.xarray.xbit_15_11.qb) v(xh.xmacro.xarray.xbit_15_12.q) v(xh.xmacro.xarray.xbit_15_12.qb) v(xh.xmacro.xarray.xbit_15_13.q) v(xh.xmacro.xarray.xbit_15_13.qb) v(xh.xmacro.xarray.xbit_15_14.q) v(xh.xmacro.xarray.xbit_15_14.qb) v(xh.xmacro.xarray.xbit_15_15.q) v(xh.xmacro.xarray.xbit_15_15.qb)
-stop when v(rdy) > 0.8
+stop when v(rdy) gt 0.8
 tran 1n 1500n
 let last = length(time) - 1
 let ready = time[last] * 1e9
@@ -80,9 +80,9 @@ echo "t_ready_point_ns = $&ready"
 echo "therm_point_mv = $&thermometer"
 echo "" > point.txt
 let row = 0
-while row < 16
+while row lt 16
   let column = 0
-  while column < 16
+  while column lt 16
     set left = xh.xmacro.xarray.xbit_$&row
     set cell = {$left}_$&column
     let state = v({$cell}.q)[last] - v({$cell}.qb)[last]
@@ -95,7 +95,7 @@ end
 alterparam vdd = 1.2
 reset
 option temp = 25
-stop when v(rdy) > 0.8
+stop when v(rdy) gt 0.8
 tran 1n 1500n
 let last = length(time) - 1
 let ready = time[last] * 1e9
@@ -104,9 +104,9 @@ echo "t_ready_enroll_ns = $&ready"
 echo "therm_enroll_mv = $&thermometer"
 echo "" > enroll.txt
 let row = 0
-while row < 16
+while row lt 16
   let column = 0
-  while column < 16
+  while column lt 16
     set left = xh.xmacro.xarray.xbit_$&row
     set cell = {$left}_$&column
     let state = v({$cell}.q)[last] - v({$cell}.qb)[last]

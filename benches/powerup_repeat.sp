@@ -38,52 +38,51 @@ xd7drive d7 slow vdd 0 sg13g2_buf_2
 .include $ROOT/benches/stored_macro.ic
 .ic v(xh.xmacro.vdda)={vdd} v(xh.xmacro.xheader.gate)=0
 
-.option method=gear
+.option method=trap
 
 .control
-save v(rdy)
-save v(xh.xmacro.xarray.xbit_0_0.q) v(xh.xmacro.xarray.xbit_0_0.qb) v(xh.xmacro.xarray.xbit_0_1.q) v(xh.xmacro.xarray.xbit_0_1.qb) v(xh.xmacro.xarray.xbit_0_2.q) v(xh.xmacro.xarray.xbit_0_2.qb) v(xh.xmacro.xarray.xbit_0_3.q) v(xh.xmacro.xarray.xbit_0_3.qb) v(xh.xmacro.xarray.xbit_0_4.q) v(xh.xmacro.xarray.xbit_0_4.qb) v(xh.xmacro.xarray.xbit_0_5.q) v(xh.xmacro.xarray.xbit_0_5.qb) v(xh.xmacro.xarray.xbit_0_6.q) v(xh.xmacro.xarray.xbit_0_6.qb) v(xh.xmacro.xarray.xbit_0_7.q) v(xh.xmacro.xarray.xbit_0_7.qb)
-save v(xh.xmacro.xarray.xbit_0_8.q) v(xh.xmacro.xarray.xbit_0_8.qb) v(xh.xmacro.xarray.xbit_0_9.q) v(xh.xmacro.xarray.xbit_0_9.qb) v(xh.xmacro.xarray.xbit_0_10.q) v(xh.xmacro.xarray.xbit_0_10.qb) v(xh.xmacro.xarray.xbit_0_11.q) v(xh.xmacro.xarray.xbit_0_11.qb) v(xh.xmacro.xarray.xbit_0_12.q) v(xh.xmacro.xarray.xbit_0_12.qb) v(xh.xmacro.xarray.xbit_0_13.q) v(xh.xmacro.xarray.xbit_0_13.qb) v(xh.xmacro.xarray.xbit_0_14.q) v(xh.xmacro.xarray.xbit_0_14.qb) v(xh.xmacro.xarray.xbit_0_15.q) v(xh.xmacro.xarray.xbit_0_15.qb)
-save v(xh.xmacro.xarray.xbit_1_0.q) v(xh.xmacro.xarray.xbit_1_0.qb) v(xh.xmacro.xarray.xbit_1_1.q) v(xh.xmacro.xarray.xbit_1_1.qb) v(xh.xmacro.xarray.xbit_1_2.q) v(xh.xmacro.xarray.xbit_1_2.qb) v(xh.xmacro.xarray.xbit_1_3.q) v(xh.xmacro.xarray.xbit_1_3.qb) v(xh.xmacro.xarray.xbit_1_4.q) v(xh.xmacro.xarray.xbit_1_4.qb) v(xh.xmacro.xarray.xbit_1_5.q) v(xh.xmacro.xarray.xbit_1_5.qb) v(xh.xmacro.xarray.xbit_1_6.q) v(xh.xmacro.xarray.xbit_1_6.qb) v(xh.xmacro.xarray.xbit_1_7.q) v(xh.xmacro.xarray.xbit_1_7.qb)
-save v(xh.xmacro.xarray.xbit_1_8.q) v(xh.xmacro.xarray.xbit_1_8.qb) v(xh.xmacro.xarray.xbit_1_9.q) v(xh.xmacro.xarray.xbit_1_9.qb) v(xh.xmacro.xarray.xbit_1_10.q) v(xh.xmacro.xarray.xbit_1_10.qb) v(xh.xmacro.xarray.xbit_1_11.q) v(xh.xmacro.xarray.xbit_1_11.qb) v(xh.xmacro.xarray.xbit_1_12.q) v(xh.xmacro.xarray.xbit_1_12.qb) v(xh.xmacro.xarray.xbit_1_13.q) v(xh.xmacro.xarray.xbit_1_13.qb) v(xh.xmacro.xarray.xbit_1_14.q) v(xh.xmacro.xarray.xbit_1_14.qb) v(xh.xmacro.xarray.xbit_1_15.q) v(xh.xmacro.xarray.xbit_1_15.qb)
-save v(xh.xmacro.xarray.xbit_2_0.q) v(xh.xmacro.xarray.xbit_2_0.qb) v(xh.xmacro.xarray.xbit_2_1.q) v(xh.xmacro.xarray.xbit_2_1.qb) v(xh.xmacro.xarray.xbit_2_2.q) v(xh.xmacro.xarray.xbit_2_2.qb) v(xh.xmacro.xarray.xbit_2_3.q) v(xh.xmacro.xarray.xbit_2_3.qb) v(xh.xmacro.xarray.xbit_2_4.q) v(xh.xmacro.xarray.xbit_2_4.qb) v(xh.xmacro.xarray.xbit_2_5.q) v(xh.xmacro.xarray.xbit_2_5.qb) v(xh.xmacro.xarray.xbit_2_6.q) v(xh.xmacro.xarray.xbit_2_6.qb) v(xh.xmacro.xarray.xbit_2_7.q) v(xh.xmacro.xarray.xbit_2_7.qb)
-save v(xh.xmacro.xarray.xbit_2_8.q) v(xh.xmacro.xarray.xbit_2_8.qb) v(xh.xmacro.xarray.xbit_2_9.q) v(xh.xmacro.xarray.xbit_2_9.qb) v(xh.xmacro.xarray.xbit_2_10.q) v(xh.xmacro.xarray.xbit_2_10.qb) v(xh.xmacro.xarray.xbit_2_11.q) v(xh.xmacro.xarray.xbit_2_11.qb) v(xh.xmacro.xarray.xbit_2_12.q) v(xh.xmacro.xarray.xbit_2_12.qb) v(xh.xmacro.xarray.xbit_2_13.q) v(xh.xmacro.xarray.xbit_2_13.qb) v(xh.xmacro.xarray.xbit_2_14.q) v(xh.xmacro.xarray.xbit_2_14.qb) v(xh.xmacro.xarray.xbit_2_15.q) v(xh.xmacro.xarray.xbit_2_15.qb)
-save v(xh.xmacro.xarray.xbit_3_0.q) v(xh.xmacro.xarray.xbit_3_0.qb) v(xh.xmacro.xarray.xbit_3_1.q) v(xh.xmacro.xarray.xbit_3_1.qb) v(xh.xmacro.xarray.xbit_3_2.q) v(xh.xmacro.xarray.xbit_3_2.qb) v(xh.xmacro.xarray.xbit_3_3.q) v(xh.xmacro.xarray.xbit_3_3.qb) v(xh.xmacro.xarray.xbit_3_4.q) v(xh.xmacro.xarray.xbit_3_4.qb) v(xh.xmacro.xarray.xbit_3_5.q) v(xh.xmacro.xarray.xbit_3_5.qb) v(xh.xmacro.xarray.xbit_3_6.q) v(xh.xmacro.xarray.xbit_3_6.qb) v(xh.xmacro.xarray.xbit_3_7.q) v(xh.xmacro.xarray.xbit_3_7.qb)
-save v(xh.xmacro.xarray.xbit_3_8.q) v(xh.xmacro.xarray.xbit_3_8.qb) v(xh.xmacro.xarray.xbit_3_9.q) v(xh.xmacro.xarray.xbit_3_9.qb) v(xh.xmacro.xarray.xbit_3_10.q) v(xh.xmacro.xarray.xbit_3_10.qb) v(xh.xmacro.xarray.xbit_3_11.q) v(xh.xmacro.xarray.xbit_3_11.qb) v(xh.xmacro.xarray.xbit_3_12.q) v(xh.xmacro.xarray.xbit_3_12.qb) v(xh.xmacro.xarray.xbit_3_13.q) v(xh.xmacro.xarray.xbit_3_13.qb) v(xh.xmacro.xarray.xbit_3_14.q) v(xh.xmacro.xarray.xbit_3_14.qb) v(xh.xmacro.xarray.xbit_3_15.q) v(xh.xmacro.xarray.xbit_3_15.qb)
-save v(xh.xmacro.xarray.xbit_4_0.q) v(xh.xmacro.xarray.xbit_4_0.qb) v(xh.xmacro.xarray.xbit_4_1.q) v(xh.xmacro.xarray.xbit_4_1.qb) v(xh.xmacro.xarray.xbit_4_2.q) v(xh.xmacro.xarray.xbit_4_2.qb) v(xh.xmacro.xarray.xbit_4_3.q) v(xh.xmacro.xarray.xbit_4_3.qb) v(xh.xmacro.xarray.xbit_4_4.q) v(xh.xmacro.xarray.xbit_4_4.qb) v(xh.xmacro.xarray.xbit_4_5.q) v(xh.xmacro.xarray.xbit_4_5.qb) v(xh.xmacro.xarray.xbit_4_6.q) v(xh.xmacro.xarray.xbit_4_6.qb) v(xh.xmacro.xarray.xbit_4_7.q) v(xh.xmacro.xarray.xbit_4_7.qb)
-save v(xh.xmacro.xarray.xbit_4_8.q) v(xh.xmacro.xarray.xbit_4_8.qb) v(xh.xmacro.xarray.xbit_4_9.q) v(xh.xmacro.xarray.xbit_4_9.qb) v(xh.xmacro.xarray.xbit_4_10.q) v(xh.xmacro.xarray.xbit_4_10.qb) v(xh.xmacro.xarray.xbit_4_11.q) v(xh.xmacro.xarray.xbit_4_11.qb) v(xh.xmacro.xarray.xbit_4_12.q) v(xh.xmacro.xarray.xbit_4_12.qb) v(xh.xmacro.xarray.xbit_4_13.q) v(xh.xmacro.xarray.xbit_4_13.qb) v(xh.xmacro.xarray.xbit_4_14.q) v(xh.xmacro.xarray.xbit_4_14.qb) v(xh.xmacro.xarray.xbit_4_15.q) v(xh.xmacro.xarray.xbit_4_15.qb)
-save v(xh.xmacro.xarray.xbit_5_0.q) v(xh.xmacro.xarray.xbit_5_0.qb) v(xh.xmacro.xarray.xbit_5_1.q) v(xh.xmacro.xarray.xbit_5_1.qb) v(xh.xmacro.xarray.xbit_5_2.q) v(xh.xmacro.xarray.xbit_5_2.qb) v(xh.xmacro.xarray.xbit_5_3.q) v(xh.xmacro.xarray.xbit_5_3.qb) v(xh.xmacro.xarray.xbit_5_4.q) v(xh.xmacro.xarray.xbit_5_4.qb) v(xh.xmacro.xarray.xbit_5_5.q) v(xh.xmacro.xarray.xbit_5_5.qb) v(xh.xmacro.xarray.xbit_5_6.q) v(xh.xmacro.xarray.xbit_5_6.qb) v(xh.xmacro.xarray.xbit_5_7.q) v(xh.xmacro.xarray.xbit_5_7.qb)
-save v(xh.xmacro.xarray.xbit_5_8.q) v(xh.xmacro.xarray.xbit_5_8.qb) v(xh.xmacro.xarray.xbit_5_9.q) v(xh.xmacro.xarray.xbit_5_9.qb) v(xh.xmacro.xarray.xbit_5_10.q) v(xh.xmacro.xarray.xbit_5_10.qb) v(xh.xmacro.xarray.xbit_5_11.q) v(xh.xmacro.xarray.xbit_5_11.qb) v(xh.xmacro.xarray.xbit_5_12.q) v(xh.xmacro.xarray.xbit_5_12.qb) v(xh.xmacro.xarray.xbit_5_13.q) v(xh.xmacro.xarray.xbit_5_13.qb) v(xh.xmacro.xarray.xbit_5_14.q) v(xh.xmacro.xarray.xbit_5_14.qb) v(xh.xmacro.xarray.xbit_5_15.q) v(xh.xmacro.xarray.xbit_5_15.qb)
-save v(xh.xmacro.xarray.xbit_6_0.q) v(xh.xmacro.xarray.xbit_6_0.qb) v(xh.xmacro.xarray.xbit_6_1.q) v(xh.xmacro.xarray.xbit_6_1.qb) v(xh.xmacro.xarray.xbit_6_2.q) v(xh.xmacro.xarray.xbit_6_2.qb) v(xh.xmacro.xarray.xbit_6_3.q) v(xh.xmacro.xarray.xbit_6_3.qb) v(xh.xmacro.xarray.xbit_6_4.q) v(xh.xmacro.xarray.xbit_6_4.qb) v(xh.xmacro.xarray.xbit_6_5.q) v(xh.xmacro.xarray.xbit_6_5.qb) v(xh.xmacro.xarray.xbit_6_6.q) v(xh.xmacro.xarray.xbit_6_6.qb) v(xh.xmacro.xarray.xbit_6_7.q) v(xh.xmacro.xarray.xbit_6_7.qb)
-save v(xh.xmacro.xarray.xbit_6_8.q) v(xh.xmacro.xarray.xbit_6_8.qb) v(xh.xmacro.xarray.xbit_6_9.q) v(xh.xmacro.xarray.xbit_6_9.qb) v(xh.xmacro.xarray.xbit_6_10.q) v(xh.xmacro.xarray.xbit_6_10.qb) v(xh.xmacro.xarray.xbit_6_11.q) v(xh.xmacro.xarray.xbit_6_11.qb) v(xh.xmacro.xarray.xbit_6_12.q) v(xh.xmacro.xarray.xbit_6_12.qb) v(xh.xmacro.xarray.xbit_6_13.q) v(xh.xmacro.xarray.xbit_6_13.qb) v(xh.xmacro.xarray.xbit_6_14.q) v(xh.xmacro.xarray.xbit_6_14.qb) v(xh.xmacro.xarray.xbit_6_15.q) v(xh.xmacro.xarray.xbit_6_15.qb)
-save v(xh.xmacro.xarray.xbit_7_0.q) v(xh.xmacro.xarray.xbit_7_0.qb) v(xh.xmacro.xarray.xbit_7_1.q) v(xh.xmacro.xarray.xbit_7_1.qb) v(xh.xmacro.xarray.xbit_7_2.q) v(xh.xmacro.xarray.xbit_7_2.qb) v(xh.xmacro.xarray.xbit_7_3.q) v(xh.xmacro.xarray.xbit_7_3.qb) v(xh.xmacro.xarray.xbit_7_4.q) v(xh.xmacro.xarray.xbit_7_4.qb) v(xh.xmacro.xarray.xbit_7_5.q) v(xh.xmacro.xarray.xbit_7_5.qb) v(xh.xmacro.xarray.xbit_7_6.q) v(xh.xmacro.xarray.xbit_7_6.qb) v(xh.xmacro.xarray.xbit_7_7.q) v(xh.xmacro.xarray.xbit_7_7.qb)
-save v(xh.xmacro.xarray.xbit_7_8.q) v(xh.xmacro.xarray.xbit_7_8.qb) v(xh.xmacro.xarray.xbit_7_9.q) v(xh.xmacro.xarray.xbit_7_9.qb) v(xh.xmacro.xarray.xbit_7_10.q) v(xh.xmacro.xarray.xbit_7_10.qb) v(xh.xmacro.xarray.xbit_7_11.q) v(xh.xmacro.xarray.xbit_7_11.qb) v(xh.xmacro.xarray.xbit_7_12.q) v(xh.xmacro.xarray.xbit_7_12.qb) v(xh.xmacro.xarray.xbit_7_13.q) v(xh.xmacro.xarray.xbit_7_13.qb) v(xh.xmacro.xarray.xbit_7_14.q) v(xh.xmacro.xarray.xbit_7_14.qb) v(xh.xmacro.xarray.xbit_7_15.q) v(xh.xmacro.xarray.xbit_7_15.qb)
-save v(xh.xmacro.xarray.xbit_8_0.q) v(xh.xmacro.xarray.xbit_8_0.qb) v(xh.xmacro.xarray.xbit_8_1.q) v(xh.xmacro.xarray.xbit_8_1.qb) v(xh.xmacro.xarray.xbit_8_2.q) v(xh.xmacro.xarray.xbit_8_2.qb) v(xh.xmacro.xarray.xbit_8_3.q) v(xh.xmacro.xarray.xbit_8_3.qb) v(xh.xmacro.xarray.xbit_8_4.q) v(xh.xmacro.xarray.xbit_8_4.qb) v(xh.xmacro.xarray.xbit_8_5.q) v(xh.xmacro.xarray.xbit_8_5.qb) v(xh.xmacro.xarray.xbit_8_6.q) v(xh.xmacro.xarray.xbit_8_6.qb) v(xh.xmacro.xarray.xbit_8_7.q) v(xh.xmacro.xarray.xbit_8_7.qb)
-save v(xh.xmacro.xarray.xbit_8_8.q) v(xh.xmacro.xarray.xbit_8_8.qb) v(xh.xmacro.xarray.xbit_8_9.q) v(xh.xmacro.xarray.xbit_8_9.qb) v(xh.xmacro.xarray.xbit_8_10.q) v(xh.xmacro.xarray.xbit_8_10.qb) v(xh.xmacro.xarray.xbit_8_11.q) v(xh.xmacro.xarray.xbit_8_11.qb) v(xh.xmacro.xarray.xbit_8_12.q) v(xh.xmacro.xarray.xbit_8_12.qb) v(xh.xmacro.xarray.xbit_8_13.q) v(xh.xmacro.xarray.xbit_8_13.qb) v(xh.xmacro.xarray.xbit_8_14.q) v(xh.xmacro.xarray.xbit_8_14.qb) v(xh.xmacro.xarray.xbit_8_15.q) v(xh.xmacro.xarray.xbit_8_15.qb)
-save v(xh.xmacro.xarray.xbit_9_0.q) v(xh.xmacro.xarray.xbit_9_0.qb) v(xh.xmacro.xarray.xbit_9_1.q) v(xh.xmacro.xarray.xbit_9_1.qb) v(xh.xmacro.xarray.xbit_9_2.q) v(xh.xmacro.xarray.xbit_9_2.qb) v(xh.xmacro.xarray.xbit_9_3.q) v(xh.xmacro.xarray.xbit_9_3.qb) v(xh.xmacro.xarray.xbit_9_4.q) v(xh.xmacro.xarray.xbit_9_4.qb) v(xh.xmacro.xarray.xbit_9_5.q) v(xh.xmacro.xarray.xbit_9_5.qb) v(xh.xmacro.xarray.xbit_9_6.q) v(xh.xmacro.xarray.xbit_9_6.qb) v(xh.xmacro.xarray.xbit_9_7.q) v(xh.xmacro.xarray.xbit_9_7.qb)
-save v(xh.xmacro.xarray.xbit_9_8.q) v(xh.xmacro.xarray.xbit_9_8.qb) v(xh.xmacro.xarray.xbit_9_9.q) v(xh.xmacro.xarray.xbit_9_9.qb) v(xh.xmacro.xarray.xbit_9_10.q) v(xh.xmacro.xarray.xbit_9_10.qb) v(xh.xmacro.xarray.xbit_9_11.q) v(xh.xmacro.xarray.xbit_9_11.qb) v(xh.xmacro.xarray.xbit_9_12.q) v(xh.xmacro.xarray.xbit_9_12.qb) v(xh.xmacro.xarray.xbit_9_13.q) v(xh.xmacro.xarray.xbit_9_13.qb) v(xh.xmacro.xarray.xbit_9_14.q) v(xh.xmacro.xarray.xbit_9_14.qb) v(xh.xmacro.xarray.xbit_9_15.q) v(xh.xmacro.xarray.xbit_9_15.qb)
-save v(xh.xmacro.xarray.xbit_10_0.q) v(xh.xmacro.xarray.xbit_10_0.qb) v(xh.xmacro.xarray.xbit_10_1.q) v(xh.xmacro.xarray.xbit_10_1.qb) v(xh.xmacro.xarray.xbit_10_2.q) v(xh.xmacro.xarray.xbit_10_2.qb) v(xh.xmacro.xarray.xbit_10_3.q) v(xh.xmacro.xarray.xbit_10_3.qb) v(xh.xmacro.xarray.xbit_10_4.q) v(xh.xmacro.xarray.xbit_10_4.qb) v(xh.xmacro.xarray.xbit_10_5.q) v(xh.xmacro.xarray.xbit_10_5.qb) v(xh.xmacro.xarray.xbit_10_6.q) v(xh.xmacro.xarray.xbit_10_6.qb) v(xh.xmacro.xarray.xbit_10_7.q) v(xh.xmacro.xarray.xbit_10_7.qb)
-save v(xh.xmacro.xarray.xbit_10_8.q) v(xh.xmacro.xarray.xbit_10_8.qb) v(xh.xmacro.xarray.xbit_10_9.q) v(xh.xmacro.xarray.xbit_10_9.qb) v(xh.xmacro.xarray.xbit_10_10.q) v(xh.xmacro.xarray.xbit_10_10.qb) v(xh.xmacro.xarray.xbit_10_11.q) v(xh.xmacro.xarray.xbit_10_11.qb) v(xh.xmacro.xarray.xbit_10_12.q) v(xh.xmacro.xarray.xbit_10_12.qb) v(xh.xmacro.xarray.xbit_10_13.q) v(xh.xmacro.xarray.xbit_10_13.qb) v(xh.xmacro.xarray.xbit_10_14.q) v(xh.xmacro.xarray.xbit_10_14.qb) v(xh.xmacro.xarray.xbit_10_15.q) v(xh.xmacro.xarray.xbit_10_15.qb)
-save v(xh.xmacro.xarray.xbit_11_0.q) v(xh.xmacro.xarray.xbit_11_0.qb) v(xh.xmacro.xarray.xbit_11_1.q) v(xh.xmacro.xarray.xbit_11_1.qb) v(xh.xmacro.xarray.xbit_11_2.q) v(xh.xmacro.xarray.xbit_11_2.qb) v(xh.xmacro.xarray.xbit_11_3.q) v(xh.xmacro.xarray.xbit_11_3.qb) v(xh.xmacro.xarray.xbit_11_4.q) v(xh.xmacro.xarray.xbit_11_4.qb) v(xh.xmacro.xarray.xbit_11_5.q) v(xh.xmacro.xarray.xbit_11_5.qb) v(xh.xmacro.xarray.xbit_11_6.q) v(xh.xmacro.xarray.xbit_11_6.qb) v(xh.xmacro.xarray.xbit_11_7.q) v(xh.xmacro.xarray.xbit_11_7.qb)
-save v(xh.xmacro.xarray.xbit_11_8.q) v(xh.xmacro.xarray.xbit_11_8.qb) v(xh.xmacro.xarray.xbit_11_9.q) v(xh.xmacro.xarray.xbit_11_9.qb) v(xh.xmacro.xarray.xbit_11_10.q) v(xh.xmacro.xarray.xbit_11_10.qb) v(xh.xmacro.xarray.xbit_11_11.q) v(xh.xmacro.xarray.xbit_11_11.qb) v(xh.xmacro.xarray.xbit_11_12.q) v(xh.xmacro.xarray.xbit_11_12.qb) v(xh.xmacro.xarray.xbit_11_13.q) v(xh.xmacro.xarray.xbit_11_13.qb) v(xh.xmacro.xarray.xbit_11_14.q) v(xh.xmacro.xarray.xbit_11_14.qb) v(xh.xmacro.xarray.xbit_11_15.q) v(xh.xmacro.xarray.xbit_11_15.qb)
-save v(xh.xmacro.xarray.xbit_12_0.q) v(xh.xmacro.xarray.xbit_12_0.qb) v(xh.xmacro.xarray.xbit_12_1.q) v(xh.xmacro.xarray.xbit_12_1.qb) v(xh.xmacro.xarray.xbit_12_2.q) v(xh.xmacro.xarray.xbit_12_2.qb) v(xh.xmacro.xarray.xbit_12_3.q) v(xh.xmacro.xarray.xbit_12_3.qb) v(xh.xmacro.xarray.xbit_12_4.q) v(xh.xmacro.xarray.xbit_12_4.qb) v(xh.xmacro.xarray.xbit_12_5.q) v(xh.xmacro.xarray.xbit_12_5.qb) v(xh.xmacro.xarray.xbit_12_6.q) v(xh.xmacro.xarray.xbit_12_6.qb) v(xh.xmacro.xarray.xbit_12_7.q) v(xh.xmacro.xarray.xbit_12_7.qb)
-save v(xh.xmacro.xarray.xbit_12_8.q) v(xh.xmacro.xarray.xbit_12_8.qb) v(xh.xmacro.xarray.xbit_12_9.q) v(xh.xmacro.xarray.xbit_12_9.qb) v(xh.xmacro.xarray.xbit_12_10.q) v(xh.xmacro.xarray.xbit_12_10.qb) v(xh.xmacro.xarray.xbit_12_11.q) v(xh.xmacro.xarray.xbit_12_11.qb) v(xh.xmacro.xarray.xbit_12_12.q) v(xh.xmacro.xarray.xbit_12_12.qb) v(xh.xmacro.xarray.xbit_12_13.q) v(xh.xmacro.xarray.xbit_12_13.qb) v(xh.xmacro.xarray.xbit_12_14.q) v(xh.xmacro.xarray.xbit_12_14.qb) v(xh.xmacro.xarray.xbit_12_15.q) v(xh.xmacro.xarray.xbit_12_15.qb)
-save v(xh.xmacro.xarray.xbit_13_0.q) v(xh.xmacro.xarray.xbit_13_0.qb) v(xh.xmacro.xarray.xbit_13_1.q) v(xh.xmacro.xarray.xbit_13_1.qb) v(xh.xmacro.xarray.xbit_13_2.q) v(xh.xmacro.xarray.xbit_13_2.qb) v(xh.xmacro.xarray.xbit_13_3.q) v(xh.xmacro.xarray.xbit_13_3.qb) v(xh.xmacro.xarray.xbit_13_4.q) v(xh.xmacro.xarray.xbit_13_4.qb) v(xh.xmacro.xarray.xbit_13_5.q) v(xh.xmacro.xarray.xbit_13_5.qb) v(xh.xmacro.xarray.xbit_13_6.q) v(xh.xmacro.xarray.xbit_13_6.qb) v(xh.xmacro.xarray.xbit_13_7.q) v(xh.xmacro.xarray.xbit_13_7.qb)
-save v(xh.xmacro.xarray.xbit_13_8.q) v(xh.xmacro.xarray.xbit_13_8.qb) v(xh.xmacro.xarray.xbit_13_9.q) v(xh.xmacro.xarray.xbit_13_9.qb) v(xh.xmacro.xarray.xbit_13_10.q) v(xh.xmacro.xarray.xbit_13_10.qb) v(xh.xmacro.xarray.xbit_13_11.q) v(xh.xmacro.xarray.xbit_13_11.qb) v(xh.xmacro.xarray.xbit_13_12.q) v(xh.xmacro.xarray.xbit_13_12.qb) v(xh.xmacro.xarray.xbit_13_13.q) v(xh.xmacro.xarray.xbit_13_13.qb) v(xh.xmacro.xarray.xbit_13_14.q) v(xh.xmacro.xarray.xbit_13_14.qb) v(xh.xmacro.xarray.xbit_13_15.q) v(xh.xmacro.xarray.xbit_13_15.qb)
-save v(xh.xmacro.xarray.xbit_14_0.q) v(xh.xmacro.xarray.xbit_14_0.qb) v(xh.xmacro.xarray.xbit_14_1.q) v(xh.xmacro.xarray.xbit_14_1.qb) v(xh.xmacro.xarray.xbit_14_2.q) v(xh.xmacro.xarray.xbit_14_2.qb) v(xh.xmacro.xarray.xbit_14_3.q) v(xh.xmacro.xarray.xbit_14_3.qb) v(xh.xmacro.xarray.xbit_14_4.q) v(xh.xmacro.xarray.xbit_14_4.qb) v(xh.xmacro.xarray.xbit_14_5.q) v(xh.xmacro.xarray.xbit_14_5.qb) v(xh.xmacro.xarray.xbit_14_6.q) v(xh.xmacro.xarray.xbit_14_6.qb) v(xh.xmacro.xarray.xbit_14_7.q) v(xh.xmacro.xarray.xbit_14_7.qb)
-save v(xh.xmacro.xarray.xbit_14_8.q) v(xh.xmacro.xarray.xbit_14_8.qb) v(xh.xmacro.xarray.xbit_14_9.q) v(xh.xmacro.xarray.xbit_14_9.qb) v(xh.xmacro.xarray.xbit_14_10.q) v(xh.xmacro.xarray.xbit_14_10.qb) v(xh.xmacro.xarray.xbit_14_11.q) v(xh.xmacro.xarray.xbit_14_11.qb) v(xh.xmacro.xarray.xbit_14_12.q) v(xh.xmacro.xarray.xbit_14_12.qb) v(xh.xmacro.xarray.xbit_14_13.q) v(xh.xmacro.xarray.xbit_14_13.qb) v(xh.xmacro.xarray.xbit_14_14.q) v(xh.xmacro.xarray.xbit_14_14.qb) v(xh.xmacro.xarray.xbit_14_15.q) v(xh.xmacro.xarray.xbit_14_15.qb)
-save v(xh.xmacro.xarray.xbit_15_0.q) v(xh.xmacro.xarray.xbit_15_0.qb) v(xh.xmacro.xarray.xbit_15_1.q) v(xh.xmacro.xarray.xbit_15_1.qb) v(xh.xmacro.xarray.xbit_15_2.q) v(xh.xmacro.xarray.xbit_15_2.qb) v(xh.xmacro.xarray.xbit_15_3.q) v(xh.xmacro.xarray.xbit_15_3.qb) v(xh.xmacro.xarray.xbit_15_4.q) v(xh.xmacro.xarray.xbit_15_4.qb) v(xh.xmacro.xarray.xbit_15_5.q) v(xh.xmacro.xarray.xbit_15_5.qb) v(xh.xmacro.xarray.xbit_15_6.q) v(xh.xmacro.xarray.xbit_15_6.qb) v(xh.xmacro.xarray.xbit_15_7.q) v(xh.xmacro.xarray.xbit_15_7.qb)
-save v(xh.xmacro.xarray.xbit_15_8.q) v(xh.xmacro.xarray.xbit_15_8.qb) v(xh.xmacro.xarray.xbit_15_9.q) v(xh.xmacro.xarray.xbit_15_9.qb) v(xh.xmacro.xarray.xbit_15_10.q) v(xh.xmacro.xarray.xbit_15_10.qb) v(xh.xmacro.xarray.xbit_15_11.q) v(xh.xmacro.xarray.xbit_15_11.qb) v(xh.xmacro.xarray.xbit_15_12.q) v(xh.xmacro.xarray.xbit_15_12.qb) v(xh.xmacro.xarray.xbit_15_13.q) v(xh.xmacro.xarray.xbit_15_13.qb) v(xh.xmacro.xarray.xbit_15_14.q) v(xh.xmacro.xarray.xbit_15_14.qb) v(xh.xmacro.xarray.xbit_15_15.q) v(xh.xmacro.xarray.xbit_15_15.qb)
-stop when v(rdy) > 0.8
-tran 1n 2u
+tran 1n 1500n
 let last = length(time) - 1
-let ready = time[last] * 1e9
+let points = length(time)
+let index = vector(points)
+
+* data held just before PWR_EN falls, as a share of the cells
+let k = vecmin(index + points * (time lt 4e-9))
+let held = 0
+let row = 0
+while row lt 16
+  let column = 0
+  while column lt 16
+    set left = xh.xmacro.xarray.xbit_$&row
+    set cell = {$left}_$&column
+    let one = v({$cell}.q)[k] gt v({$cell}.qb)[k]
+    let even = ((row + column) / 2) eq floor((row + column) / 2)
+    let held = held + (one eq (even))
+    let column = column + 1
+  end
+  let row = row + 1
+end
+let held_pct = held / 2.56
+echo "held_first_pct = $&held_pct"
+
+* rdy rising edges, and the time of the last one
+let half = 0.5 * v(vdd)[0]
+let high = v(rdy) gt half
+let rising = high[1,points-1] gt high[0,points-2]
+let rdy_edges = mean(rising) * length(rising)
+let ready = 1e9
+if rdy_edges gt 0
+  let ready = time[vecmax(index[0,points-2] * rising) + 1] * 1e9
+end
+echo "rdy_edges_first = $&rdy_edges"
 echo "t_ready_first_ns = $&ready"
+
+* the response at the end of the run
 echo "" > point.txt
 let row = 0
-while row < 16
+while row lt 16
   let column = 0
-  while column < 16
+  while column lt 16
     set left = xh.xmacro.xarray.xbit_$&row
     set cell = {$left}_$&column
     let state = v({$cell}.q)[last] - v({$cell}.qb)[last]
@@ -95,16 +94,48 @@ end
 
 alterparam stored = 0
 reset
-stop when v(rdy) > 0.8
-tran 1n 2u
+tran 1n 1500n
 let last = length(time) - 1
-let ready = time[last] * 1e9
+let points = length(time)
+let index = vector(points)
+
+* data held just before PWR_EN falls, as a share of the cells
+let k = vecmin(index + points * (time lt 4e-9))
+let held = 0
+let row = 0
+while row lt 16
+  let column = 0
+  while column lt 16
+    set left = xh.xmacro.xarray.xbit_$&row
+    set cell = {$left}_$&column
+    let one = v({$cell}.q)[k] gt v({$cell}.qb)[k]
+    let even = ((row + column) / 2) eq floor((row + column) / 2)
+    let held = held + (one eq (1 - even))
+    let column = column + 1
+  end
+  let row = row + 1
+end
+let held_pct = held / 2.56
+echo "held_second_pct = $&held_pct"
+
+* rdy rising edges, and the time of the last one
+let half = 0.5 * v(vdd)[0]
+let high = v(rdy) gt half
+let rising = high[1,points-1] gt high[0,points-2]
+let rdy_edges = mean(rising) * length(rising)
+let ready = 1e9
+if rdy_edges gt 0
+  let ready = time[vecmax(index[0,points-2] * rising) + 1] * 1e9
+end
+echo "rdy_edges_second = $&rdy_edges"
 echo "t_ready_second_ns = $&ready"
+
+* the response at the end of the run
 echo "" > enroll.txt
 let row = 0
-while row < 16
+while row lt 16
   let column = 0
-  while column < 16
+  while column lt 16
     set left = xh.xmacro.xarray.xbit_$&row
     set cell = {$left}_$&column
     let state = v({$cell}.q)[last] - v({$cell}.qb)[last]

@@ -157,21 +157,21 @@ meas tran qother find v(q7) at=99n
 meas tran idledata find v(dl0) at=90.3n
 meas tran idledatab find v(dlb0) at=90.3n
 let idlev = idledata
-if idledatab < idlev
+if idledatab lt idlev
   let idlev = idledatab
 end
 let errors = abs((readq0 gt half) - 0) + abs((readq1 gt half) - 1) + abs((readq2 gt half) - 0) + abs((readq3 gt half) - 0) + abs((readq4 gt half) - 1) + abs((qother gt half) - 1)
 let splitmv = abs(split0)
-if abs(split1) < splitmv
+if abs(split1) lt splitmv
   let splitmv = abs(split1)
 end
-if abs(split2) < splitmv
+if abs(split2) lt splitmv
   let splitmv = abs(split2)
 end
-if abs(split3) < splitmv
+if abs(split3) lt splitmv
   let splitmv = abs(split3)
 end
-if abs(split4) < splitmv
+if abs(split4) lt splitmv
   let splitmv = abs(split4)
 end
 let splitmv = splitmv * 1000
@@ -188,10 +188,10 @@ let delay1 = qrise1 - saerise1
 let delay2 = qfall2 - saerise2
 let delay4 = qrise4 - saerise4
 let tsa = delay1
-if delay2 > tsa
+if delay2 gt tsa
   let tsa = delay2
 end
-if delay4 > tsa
+if delay4 gt tsa
   let tsa = delay4
 end
 if delay1 <= 0 or delay2 <= 0 or delay4 <= 0

@@ -42,7 +42,7 @@ meas tran loserdip min v(xdut.resetb) from=9n to=10.9n
 let tfall = outfall - saefall
 let trise = outrise - saerise
 let tsa = tfall
-if trise > tfall
+if trise gt tfall
   let tsa = trise
 end
 if tfall <= 0 or trise <= 0
@@ -69,14 +69,14 @@ repeat 13
   reset
   tran 20p 12n
   meas tran qend find v(out) at=11.9n
-  if qend > $halfsupply
+  if qend gt $halfsupply
     set high = $middlevalue
   else
     set low = $middlevalue
   end
 end
 let offsetmv = ($low + $high) / 2 * 1000
-if abs(offsetmv) > 99
+if abs(offsetmv) gt 99
   let offsetmv = 1000
 end
 echo "sa_offset_mv = $&offsetmv"

@@ -28,16 +28,18 @@ XDISP DISCHARGE DISCHARGE_B VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * bias reference, on from pwr_en rise until rdy
 XBEN RTOP BIAS_EN_B VDD VDD sg13_lv_pmos w=1u l=0.13u
-XRREF RTOP BIAS VSS rhigh w=0.5u l=120u
-* unit of the mirror: 1u/1u, about 1 ua at typ
+* 60 um: about 5 ua at typ and 2.6 ua at slow, for a 300 ns plateau at slow
+XRREF RTOP BIAS VSS rhigh w=0.5u l=60u
+* unit of the mirror: 1u/1u, about 2.5 ua at typ
 XBD1 BIAS BIAS VSS VSS sg13_lv_nmos w=1u l=1u
 XBD2 BIAS BIAS VSS VSS sg13_lv_nmos w=1u l=1u
 XBOFF BIAS BIAS_EN_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * plateau sink, starved
 XPLAT GATE BIAS VSS VSS sg13_lv_nmos w=1u l=1u
-* step sink, four plateau units until the replica sees the switch conduct
-XSTI STEP_TAIL BIAS VSS VSS sg13_lv_nmos w=4u l=1u
+* step sink, ten plateau units until the replica sees the switch conduct
+* about 20 ns to vdd - |vtp| at slow
+XSTI STEP_TAIL BIAS VSS VSS sg13_lv_nmos w=10u l=1u
 XSTE GATE STEP_EN STEP_TAIL VSS sg13_lv_nmos w=1u l=0.13u
 
 * step detector: replica of the switch at 1/10, off once the step is done
@@ -64,16 +66,18 @@ XSEN2 STEP_EN EN_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XSEP1 STEP_EN_M STEP_DONE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XSEP2 STEP_EN EN_B STEP_EN_M VDD sg13_lv_pmos w=0.6u l=0.13u
 
-* vdda detector: vdda within about 50 mv of vdd
-* sense carries the diode current times exp(-(vdd-vdda)/n vt), tripping at a quarter of it
-XVXD VX VX VDD VDD sg13_lv_pmos w=1u l=0.5u
+* vdda detector: vdda within about 30 to 70 mv of vdd
+* sense copies the diode with its source on vdda, tripping at half the diode current
+* 4u: low overdrive, so the trip stays close to vdd at the full bias current
+XVXD VX VX VDD VDD sg13_lv_pmos w=4u l=0.5u
 XVXS1 VX BIAS VSS VSS sg13_lv_nmos w=1u l=1u
 XVXS2 VX BIAS VSS VSS sg13_lv_nmos w=1u l=1u
 XVXS3 VX BIAS VSS VSS sg13_lv_nmos w=1u l=1u
 XVXS4 VX BIAS VSS VSS sg13_lv_nmos w=1u l=1u
 XVXU VX BIAS_EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XSNS SENSE VX VDDA VDDA sg13_lv_pmos w=1u l=0.5u
-XSNSS SENSE BIAS VSS VSS sg13_lv_nmos w=1u l=1u
+XSNS SENSE VX VDDA VDDA sg13_lv_pmos w=4u l=0.5u
+* two units, half the diode current
+XSNSS SENSE BIAS VSS VSS sg13_lv_nmos w=2u l=1u
 XSNSR SENSE BIAS_EN_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XVOKBN VOK_B SENSE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XVOKBP VOK_B SENSE VDD VDD sg13_lv_pmos w=0.6u l=0.13u

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The table keeps every finding of the design review of the plan, and the cases of the second
+review, with the fix in the design and the test or run that covers it. Where the covering part is
+not built yet, the row says so, and the part stands on the pending list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - B1
+     - A header gate pulled down by one starved current spends most of the wake-up before and after
+       the Miller plateau, so the wake-up overruns 1 us at slow.
+     - serious
+     - The header steps its gate quickly to about VDD - abs(Vtp), starves only the plateau and
+       clamps the gate to VSS once VDDA passes about 95% of VDD (cells/gibkeysram_header.spice).
+     - The wakeup bench prints t_step_ns, t_plateau_ns, t_clamp_ns and rdy_margin_ns beside
+       t_wake_ns at every corner (row wakeup). The crossings run (slow and cold, fast and hot, both
+       at 1.08 V) is not built yet.
+   * - B2
+     - The locked rows need about 300 simulations, and a whole-macro run over several microseconds
+       could take 40 min, far over a 30 min CI.
+     - serious
+     - Each bench is profiled at typical before it is committed and carries ``minutes`` where it
+       needs more than the default. The planted fault is aimed at the write bench.
+     - The README gives each bench's measured run time, and ``.ci/run`` prints the whole run's
+       wall time.
+   * - B3
+     - The 15% flip limit alone does not make a usable key after BCH[255,21,111].
+     - serious
+     - The key failure target is 1e-6 at the worst point with noise, so p must stay at or below
+       11.3%.
+     - Not built yet: the model prints key_fail_log10 and its unit test checks the tail at
+       p = 0.15.
+   * - B4
+     - Scaling the whole cell leaves the noise-free flip fraction unchanged.
+     - serious
+     - The trade table holds a variant with another pull-up to pull-down mismatch ratio and one
+       with another length, beside the chosen cell and its scaled neighbours.
+     - Not built yet: the trade-table make target and its recorded results.
+   * - B5
+     - A 1.0/0.13 input pair needs about 112 mV of split, above the planned 100 mV, and the access
+       budget did not add up.
+     - moderate
+     - SAE fires from a replica delay once the selected pair has split by at least 150 mV at slow.
+     - The read bench prints split_mv at SAE. The sense amplifier's own bench
+       (benches/sa_offset.sp) gives its offset and delay. The offset over mismatch samples of the
+       amplifier alone is not run yet.
+   * - O1
+     - Address and data bypass the input latches, so a change while CLK is high moves the wordline
+       or the written value.
+     - serious
+     - The control block latches CE, WE, A[4:0] and D[7:0] at CLK rise and drives the decoder and
+       the write drivers from the latched copies.
+     - The macro bench changes A and D a quarter cycle after each rising edge (row function_typ
+       and function_all).
+   * - O2
+     - With the bitlines precharged during the race, the access devices enter the power-up
+       decision, and a gated clock gives another race.
+     - moderate
+     - HOLD (CLR or not RDY) keeps every bitline at VSS until RDY whatever CLK does. The macro,
+       wakeup and powerup benches share one harness with the control block and a running clock.
+     - The macro bench checks the streamed bits against the cell nodes. The clock-stopped
+       power-up run is not built yet.
+   * - O3
+     - Timing each Q bit to its own final level passes a read that returns wrong data.
+     - moderate
+     - Each bit is timed to the level that the pattern expects, a bit that never gets there gives
+       20 ns, and read_errors is printed beside t_access_ns (measure/read.py).
+     - tests/test_read_measure.py: a stuck bit, a swapped edge and a known Q edge with its delay.
+   * - L1
+     - A slow detector on the ramping gate can make RDY cross more than once, RDY gating WLEN
+       directly gives a runt wordline, and the sequencer never met the transistor macro.
+     - serious
+     - RDY is a latch set once per power-up and cleared only while PWR_EN is low. The control
+       block samples RDY at CLK rise. The sequencer synchronises RDY in two flops and runs inside
+       the macro's ngspice run through d_cosim with Icarus.
+     - The macro bench prints rdy_edges and compares the streamed bits with the cell nodes. The
+       run with CE held high across the RDY edge is not built yet.
+   * - L2
+     - A model built from the mismatch spread alone predicts no noise-free flips.
+     - serious
+     - The model finds each cell's decision offset at the enrollment point and at the four points
+       with one draw and predicts the flips from the fitted correlation.
+     - Not built yet: the model, its unit tests and the model_agreement_pp goal.
+   * - L3
+     - After RDY the header gate is held by nothing but off devices and drifts up in retention.
+     - moderate
+     - The latched RDY drives a clamp that holds the gate at VSS until PWR_EN falls.
+     - The header bench (benches/header.sp) prints the gate voltage after RDY. The 1 ms retention
+       run at fast and fs is not built yet.
+   * - R1
+     - A short power-off can end the clear before VDDA and the cells reach 0 V, and a sequencer
+       that takes a stale synchronised RDY streams an old byte 32 times.
+     - serious
+     - The sequencer holds PWR_EN low for at least 16 cycles (320 ns at 50 MHz), also after its
+       reset, and until its synchronised RDY is low. The macro bench powers down through the
+       sequencer.
+     - Row function_typ. The minimum PWR_EN low time simulated at every corner is not built yet.
+   * - R2
+     - If the clear fails, the cells come back with the last data written, and no bench sees it.
+     - serious
+     - The powerup_repeat bench stores a checkerboard, powers up, stores the inverse, powers down
+       through PWR_EN for the minimum off time and powers up again. Any differing bit counts as a
+       flip.
+     - Bench powerup_repeat (figure powerup_repeat.flip_pct).
+   * - R3
+     - The macro bench moves A and D a quarter cycle after the edge, so a hold time longer than
+       the sequencer's launch delay is never seen, and the sequencer's flow does not know the
+       macro's hold time.
+     - serious
+     - The macro's setup, hold and clock-to-Q times are to be measured at every corner and used
+       as the input and output delays in the sequencer's OpenROAD constraints.
+     - Not built yet: the measurement and the sequencer's flow.
