@@ -30,6 +30,45 @@ the transient stops with "timestep too small". The read bench now starts awake, 
 checkerboard stored by initial conditions (benches/stored_macro.ic, written by
 scripts/gen_array.py) and the header's RDY latch set, and writes its own words before reading.
 
+## Power-up race stopped the transient
+
+The macro, wakeup, powerup and powerup_repeat benches stopped with "timestep too small" 110 to
+140 ns after PWR_EN rose, while the cells were resolving, at some seeds and not others. With
+trapezoidal integration the control block's clock nodes rang from step to step (about 30 mV, the
+slope changing sign every step), and with gear the run stopped with no node named. Neither a
+shunt conductance, a larger iteration limit, KLU nor the default XSPICE truncation tolerance
+helped on both seeds. At the default charge tolerance (`chgtol` 1e-14) the truncation control
+ignores nodes as small as the latch and cell nodes, so long steps went through regenerative edges
+unchecked. The benches that run the race now use gear with `chgtol=1e-16`, which passed both seeds
+that had failed, at about 1.5 times the run time. With the KLU solver added, both seeds then
+stopped at exactly 564 ns, where the RDY latch is set, and passed without it, so the benches keep
+the default sparse solver.
+
+## Header: late RDY in the first power-up
+
+The first header bench gave RDY 1229 ns after enable in the first power-up and 302 ns in the
+second, with VDDA at 98% only 49 ns after enable. The circuit was not at fault: at the default
+charge tolerance one 0.8 ns step across the step-done edge left the READY latch at its metastable
+point (READY 0.62 V, READY_B 0.58 V), which half disabled the bias and half enabled the gate
+clamp. The latch resolved only when read currents disturbed it. The header bench now runs with
+`chgtol=1e-16` and a 1 ns maximum step, and agrees within 0.2 ns with a run at 0.1 ns steps.
+
+## Header: slow corner over its budget
+
+With the bench corrected, the first header took 65 ns to step and 534 ns on the plateau at slow
+(wake-up 607 ns against the 500 ns budget), and its VDDA detector tripped at 87 to 92% of VDD
+because its devices ran at high overdrive. The bias resistor was shortened from 120 um to 60 um,
+the step sink raised from four to ten plateau units, and the detector's diode and sense devices
+widened to 4 um with the sense sink at two units, so it trips at half the diode current. The
+header bench now gives a step of 21.4 ns, a plateau of 292.6 ns and a wake-up of 321.6 ns at slow,
+with VOK at 97.2% of VDD.
+
+## Retention current of the header bench
+
+`meas avg` on the header's supply current, which carries the 50 MHz ripple of the bench supply,
+was off by up to 20 nA and read negative at typical. The bench now integrates the current over 14
+whole ripple periods from crest to crest.
+
 ## Retention leakage over the limit
 
 The limit is 300 nA for the array at fast, 1.32 V and 85 C. In retention every cell has one off
