@@ -35,7 +35,7 @@ xd7drive d7 slow vdd 0 sg13g2_buf_2
 itherm vdd therm 1u
 xtherm therm therm 0 0 sg13_lv_nmos w=1u l=1u
 
-.option method=gear chgtol=1e-16
+.option method=trap chgtol=1e-16
 
 .control
 save v(rdy) v(therm)

@@ -38,7 +38,7 @@ xd7drive d7 slow vdd 0 sg13g2_buf_2
 .include $ROOT/benches/stored_macro.ic
 .ic v(xh.xmacro.vdda)={vdd} v(xh.xmacro.xheader.gate)=0
 
-.option method=gear chgtol=1e-16
+.option method=trap chgtol=1e-16
 
 .control
 tran 1n 1500n

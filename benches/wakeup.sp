@@ -13,7 +13,7 @@ vclock clock_source 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 xh clock_source clk pwr_en ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 q0 q1 q2 q3 q4 q5 q6 q7 rdy vdd vdd 0 gibkeysram_harness
 xd clk rdy q0 q1 q2 q3 q4 q5 q6 q7 pwr_en ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 done vdd 0 gibkeysram_harness_digital
 
-.option method=gear xtrtol=7 chgtol=1e-16
+.option method=trap xtrtol=7 chgtol=1e-16
 .csparam supply={vdd}
 
 .control
