@@ -1,4 +1,7 @@
-`timescale 1ns/1ps
+`timescale 1ns/1ns
+
+// whole-nanosecond precision: the d_cosim shim reports any step that ngspice rejects after
+// the logic has advanced by more than one tick as a time reversal
 
 // ports stay non-ANSI with plain wires: the ivlng bridge found no ports on an ANSI header with output reg
 module harness_top(clk, rdy, q, pwr_en, ce, we, a, d, done);

@@ -32,17 +32,18 @@ scripts/gen_array.py) and the header's RDY latch set, and writes its own words b
 
 ## Power-up race stopped the transient
 
-The macro, wakeup, powerup and powerup_repeat benches stopped with "timestep too small" 110 to
-140 ns after PWR_EN rose, while the cells were resolving, at some seeds and not others. With
-trapezoidal integration the control block's clock nodes rang from step to step (about 30 mV, the
-slope changing sign every step), and with gear the run stopped with no node named. Neither a
-shunt conductance, a larger iteration limit, KLU nor the default XSPICE truncation tolerance
-helped on both seeds. At the default charge tolerance (`chgtol` 1e-14) the truncation control
-ignores nodes as small as the latch and cell nodes, so long steps went through regenerative edges
-unchecked. The benches that run the race now use gear with `chgtol=1e-16`, which passed both seeds
-that had failed, at about 1.5 times the run time. With the KLU solver added, both seeds then
-stopped at exactly 564 ns, where the RDY latch is set, and passed without it, so the benches keep
-the default sparse solver.
+The macro, wakeup, powerup and powerup_repeat benches stopped with "timestep too small" during
+the power-up, 110 to 150 ns after PWR_EN rose, at some seeds and not others. With trapezoidal
+integration at the default charge tolerance the control block's clock nodes rang from step to step
+(about 30 mV, the slope changing sign every step), and with gear the run stopped with no node
+named. A shunt conductance, a larger iteration limit, the default XSPICE truncation tolerance and
+gear of order 2 each failed on one seed or both. At the default charge tolerance (`chgtol` 1e-14)
+the truncation control ignores nodes as small as the latch and cell nodes, so long steps went
+through regenerative edges unchecked. Gear with `chgtol=1e-16` passed one seed and stopped at
+566 ns on the other, where the header's gate-low detector switches. Trapezoidal integration with
+`chgtol=1e-16` passed both seeds through the race and the setting of RDY (to 600 ns), and is what
+the four benches use. With the KLU solver both seeds stopped at 564 ns with gear, so the benches
+keep the default sparse solver.
 
 ## Header: late RDY in the first power-up
 
