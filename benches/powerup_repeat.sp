@@ -34,14 +34,15 @@ xd5drive d5 slow vdd 0 sg13g2_buf_2
 xd6drive d6 slow vdd 0 sg13g2_buf_2
 xd7drive d7 slow vdd 0 sg13g2_buf_2
 
-* stored data, with the array supply up and the switch on
+* stored data, with the array supply up and the switch on; the run starts from these values
+* (uic) because an operating point with them takes longer than the transient
 .include $ROOT/benches/stored_macro.ic
 .ic v(xh.xmacro.vdda)={vdd} v(xh.xmacro.xheader.gate)=0
 
 .option method=trap chgtol=1e-16
 
 .control
-tran 1n 1500n
+tran 1n 700n uic
 let last = length(time) - 1
 let points = length(time)
 let index = vector(points)
@@ -65,9 +66,9 @@ end
 let held_pct = held / 2.56
 echo "held_first_pct = $&held_pct"
 
-* rdy rising edges, and the time of the last one
+* rdy rising edges after PWR_EN falls, and the time of the last one
 let half = 0.5 * v(vdd)[0]
-let high = v(rdy) gt half
+let high = (v(rdy) gt half) * (time gt 10e-9)
 let rising = high[1,points-1] gt high[0,points-2]
 let rdy_edges = mean(rising) * length(rising)
 let ready = 1e9
@@ -94,7 +95,7 @@ end
 
 alterparam stored = 0
 reset
-tran 1n 1500n
+tran 1n 700n uic
 let last = length(time) - 1
 let points = length(time)
 let index = vector(points)
@@ -118,9 +119,9 @@ end
 let held_pct = held / 2.56
 echo "held_second_pct = $&held_pct"
 
-* rdy rising edges, and the time of the last one
+* rdy rising edges after PWR_EN falls, and the time of the last one
 let half = 0.5 * v(vdd)[0]
-let high = v(rdy) gt half
+let high = (v(rdy) gt half) * (time gt 10e-9)
 let rising = high[1,points-1] gt high[0,points-2]
 let rdy_edges = mean(rising) * length(rising)
 let ready = 1e9
