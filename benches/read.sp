@@ -9,7 +9,8 @@ gibkeysram read access and read power
 .param first=40n stored=1
 
 * the array starts powered with data in it, because a power-up race without mismatch is metastable
-* and resolves every cell in one step, which stops the transient
+* and resolves every cell in one step, which stops the transient; the run starts from these values
+* (uic) because the operating point with them fails at the slow corner
 .include $ROOT/benches/stored_macro.ic
 .ic v(xh.xmacro.vdda)={vdd} v(xh.xmacro.xheader.gate)=0
 .ic v(xh.xmacro.xheader.ready)={vdd} v(xh.xmacro.xheader.ready_b)=0
@@ -49,7 +50,7 @@ xd7drive d7 sdodd vdd 0 sg13g2_buf_2
 
 .control
 save v(clk) v(rdy) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) i(vmeter) v(xh.xmacro.sae) v(xh.xmacro.dl0) v(xh.xmacro.dlb0) v(xh.xmacro.dl1) v(xh.xmacro.dlb1) v(xh.xmacro.dl2) v(xh.xmacro.dlb2) v(xh.xmacro.dl3) v(xh.xmacro.dlb3) v(xh.xmacro.dl4) v(xh.xmacro.dlb4) v(xh.xmacro.dl5) v(xh.xmacro.dlb5) v(xh.xmacro.dl6) v(xh.xmacro.dlb6) v(xh.xmacro.dl7) v(xh.xmacro.dlb7)
-tran 500p 280n
+tran 500p 280n uic
 let split = abs(v(xh.xmacro.dl0) - v(xh.xmacro.dlb0))
 let pair = abs(v(xh.xmacro.dl1) - v(xh.xmacro.dlb1))
 let split = 0.5 * (split + pair - abs(split - pair))

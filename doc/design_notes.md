@@ -33,17 +33,27 @@ scripts/gen_array.py) and the header's RDY latch set, and writes its own words b
 ## Power-up race stopped the transient
 
 The macro, wakeup, powerup and powerup_repeat benches stopped with "timestep too small" during
-the power-up, 110 to 150 ns after PWR_EN rose, at some seeds and not others. With trapezoidal
+the power-up, 110 to 160 ns after PWR_EN rose, at some seeds and not others, and after the header
+change always where its gate-low detector switches, just before RDY is set. With trapezoidal
 integration at the default charge tolerance the control block's clock nodes rang from step to step
 (about 30 mV, the slope changing sign every step), and with gear the run stopped with no node
-named. A shunt conductance, a larger iteration limit, the default XSPICE truncation tolerance and
-gear of order 2 each failed on one seed or both. At the default charge tolerance (`chgtol` 1e-14)
-the truncation control ignores nodes as small as the latch and cell nodes, so long steps went
-through regenerative edges unchecked. Gear with `chgtol=1e-16` passed one seed and stopped at
-566 ns on the other, where the header's gate-low detector switches. Trapezoidal integration with
-`chgtol=1e-16` passed both seeds through the race and the setting of RDY (to 600 ns), and is what
-the four benches use. With the KLU solver both seeds stopped at 564 ns with gear, so the benches
-keep the default sparse solver.
+named, or at the bench clock node. At the default charge tolerance (`chgtol` 1e-14) the
+truncation control ignores nodes as small as the latch and cell nodes, so long steps went through
+regenerative edges unchecked. These settings each failed on the seed-2 macro run at typical: a
+shunt conductance, a larger iteration limit, gear of order 2, a larger gmin, `reltol` 5e-4, KLU,
+`chgtol=1e-15`, and `chgtol=1e-16` alone with either method. Trapezoidal integration with
+`chgtol=1e-16` and a 0.5 ns maximum step passed it, as did gear at 0.25 ns at about 1.5 times the
+run time, so the four benches use the former. The cause inside the simulator was not found, so a
+new seed or corner can still stop there.
+
+## Time reversal reported by the logic co-simulation
+
+The wakeup bench's runs were voided by "Error: time reversal ... in Icarus Shim VPI" near their
+end, although every figure was printed. The d_cosim shim prints this when ngspice rejects an analog
+step after the Verilog side has advanced by more than one tick, and the harness ran at 1 ps
+precision. The sequencer and the harness now use `timescale 1ns/1ns`, so a rejected step of up
+to the 1 ns maximum is not reported. The logic now sees the clock edge up to 1 ns late, so the
+harness moves A and D 5 to 6 ns after each rising edge.
 
 ## Header: late RDY in the first power-up
 
