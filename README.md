@@ -48,20 +48,47 @@ SystemVerilog in `rtl/`. It runs inside the macro's ngspice run through d_cosim 
 ## Results
 
 All figures are from the schematic (no layout is drawn yet), with estimated bitline and wordline
-wire loads, from `signoff sim` runs of the bench named in each row.
+wire loads, from `signoff sim` runs of the bench named in each row, two mismatch seeds unless the
+row says otherwise.
 
-RESULTS_TABLE
+| figure | limit | result | bench, corner |
+|---|---|---|---|
+| read access, CLK to Q | at most 5 ns | 1.142 ns typ, 1.897 ns slow; read_errors 0 | read, typ and slow (uic start) |
+| read access, other corners | at most 5 ns | 0.822 ns fast, 1.494 ns sf, 1.490 ns fs | read, before the uic start |
+| read power at 50 MHz | at most 0.3 mW | 0.0821 mW | read, typ |
+| bitline split at SAE | at least 150 mV (budget) | 314.4 mV typ, 302.2 mV slow | read |
+| read SNM, worst of 40 samples, 1.08 V | at least 40 mV | 132.0 typ, 187.0 slow, 67.3 fast, 180.0 sf, 79.1 fs mV | snm |
+| write, 2 ns wordline, worst of 40 samples | complete | 0.471 ns | write, slow |
+| wake-up, PWR_EN to settled array | at most 1000 ns | 169.7 ns (seed 2; seed 1 stopped in ngspice) | wakeup, typ, 0.5 ns step |
+| power-up flips against the 25 C, 1.2 V enrollment | at most 15% | 3.1 and 6.3% | powerup, slow, 85 C, 1.32 V, two seeds |
+| ones in the response | 45 to 55% (stretch) | 45.7 and 49.2% | powerup, slow, 85 C, 1.32 V |
+| bits following stored data after a power-down | 0 | 0 and 0.39% (one cell) | powerup_repeat, typ, two seeds |
+| retention leakage of the array | at most 300 nA | 351.4 nA | leak, fast |
+| header wake-up | budget 500 ns at slow | 173.7 typ, 321.6 slow, 99.9 fast ns | header block bench |
 
-The power-up and key figures over temperature and supply are not run yet at every corner. The
-rows that are not met, and every part not built yet, are listed in `signoff/pending`, which CI
-prints.
+The whole-macro function at the corners other than typical, the wake-up at every corner and the
+power-up flips at the other corners and points were not run outside CI. The rows that are not
+met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Bench run times
 
 Measured at typical on one core each, with other runs sharing the machine, so they are upper
 figures.
 
-RUNTIME_TABLE
+| bench | run time on one core | budget |
+|---|---|---|
+| macro | about 40 min at a 0.25 ns step (estimated from 620 ns in 264 s) | 8 min |
+| wakeup | about 16 min (983 s for two runs on two cores, 0.5 ns step) | 2 min |
+| powerup | about 3.6 min (216 s for two runs on two cores) | 2 min |
+| powerup_repeat | about 8 min (487 s, one run) | 2 min |
+| read | 95 s | 3 min |
+| leak | 27 s for two samples | 1 min |
+| snm | under 1 s a sample (18 s for 40) | 10 s a sample |
+| write | 6 to 15 s a sample (242 s for 40 on two cores) | 10 s a sample |
+
+The macro, wakeup and powerup benches are far over their budgets, because the power-up race needs
+a tight charge tolerance and a 0.25 ns step to get through ngspice (see the design notes), so a
+whole CI run takes well over the 60 minutes aimed at.
 
 ## Use
 

@@ -39,12 +39,17 @@ integration at the default charge tolerance the control block's clock nodes rang
 (about 30 mV, the slope changing sign every step), and with gear the run stopped with no node
 named, or at the bench clock node. At the default charge tolerance (`chgtol` 1e-14) the
 truncation control ignores nodes as small as the latch and cell nodes, so long steps went through
-regenerative edges unchecked. These settings each failed on the seed-2 macro run at typical: a
+regenerative edges unchecked. Each of these settings failed on at least one of the two seeds of the macro run at typical: a
 shunt conductance, a larger iteration limit, gear of order 2, a larger gmin, `reltol` 5e-4, KLU,
-`chgtol=1e-15`, and `chgtol=1e-16` alone with either method. Trapezoidal integration with
-`chgtol=1e-16` and a 0.5 ns maximum step passed it, as did gear at 0.25 ns at about 1.5 times the
-run time, so the four benches use the former. The cause inside the simulator was not found, so a
-new seed or corner can still stop there.
+`chgtol=1e-15`, `chgtol=1e-16` alone with either method, and trapezoidal damping (`xmu` 0.4).
+A dump of the last steps before a failure showed the static logic nodes of the header and the
+control block (CLAMP, VOK, READY, CKB) alternating by 0.2 to 2 mV from step to step, the ringing of
+trapezoidal integration on nodes much faster than the step, while the gate-low detector switched.
+Trapezoidal integration with `chgtol=1e-16` and a 0.25 ns maximum step passed both seeds at
+typical through the race and the setting of RDY (to 620 ns), and is what the macro, wakeup and
+powerup benches use; at 0.5 ns one seed passed and the other stopped. The powerup_repeat bench,
+which has no logic co-simulation, passed both seeds at a 1 ns step. The cause inside the
+simulator was not isolated, so another seed or corner can still stop there.
 
 ## Time reversal reported by the logic co-simulation
 
