@@ -30,7 +30,9 @@ not built yet, the row says so, and the part stands on the pending list (signoff
      - Each bench is profiled at typical before it is committed and carries ``minutes`` where it
        needs more than the default. The planted fault is aimed at the write bench.
      - The README gives each bench's measured run time, and ``.ci/run`` prints the whole run's
-       wall time.
+       wall time. Still open: the macro, wakeup and powerup benches need a 0.25 ns step to get
+       through the power-up race in ngspice and are far over their budgets, so CI takes well over
+       60 min.
    * - B3
      - The 15% flip limit alone does not make a usable key after BCH[255,21,111].
      - serious
@@ -109,7 +111,9 @@ not built yet, the row says so, and the part stands on the pending list (signoff
      - The powerup_repeat bench stores a checkerboard, powers up, stores the inverse, powers down
        through PWR_EN for the minimum off time and powers up again. Any differing bit counts as a
        flip.
-     - Bench powerup_repeat (figure powerup_repeat.flip_pct).
+     - Bench powerup_repeat, row powerup_clear (at most 0% at typical, two seeds). It held the
+       stored data before each power-down, and one cell of 256 differed at seed 2, so the row is
+       on the pending list.
    * - R3
      - The macro bench moves A and D a quarter cycle after the edge, so a hold time longer than
        the sequencer's launch delay is never seen, and the sequencer's flow does not know the

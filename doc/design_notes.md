@@ -119,3 +119,13 @@ everywhere.
 
 Icarus 13 miscounts `$countones` on an expression, so the harness counts the bits of each streamed
 word in a loop.
+
+## Operating point of the macro bench at the slow corner
+
+In the first whole CI run, both macro runs at slow (ss, 1.08 V, -40 C) were still in ngspice's
+dynamic gmin stepping for the operating point after 50 minutes, while the other corners had
+finished theirs in a few minutes. The same deck started with `uic` ran its first 100 ns at slow in
+54 s with no error. Every state of the macro is set while PWR_EN is low at the start (the clear,
+the RDY latch reset and the sequencer's reset), so a start from zero is a candidate fix for the
+macro, wakeup and powerup benches, but a whole run with it has not been made yet, so the benches
+still compute the operating point.
