@@ -59,6 +59,7 @@ row says otherwise.
 | bitline split at SAE | at least 150 mV (budget) | 314.4 mV typ, 302.2 mV slow | read |
 | read SNM, worst of 40 samples, 1.08 V | at least 40 mV | 132.0 typ, 187.0 slow, 67.3 fast, 180.0 sf, 79.1 fs mV | snm |
 | write, 2 ns wordline, worst of 40 samples | complete | 0.471 ns | write, slow |
+| whole macro, errors | 0 | 0 and 0 at typ, 0 at sf, 0 at fs seed 1, 610 at fast seed 2 | macro, first CI run |
 | wake-up, PWR_EN to settled array | at most 1000 ns | 169.7 ns (seed 2; seed 1 stopped in ngspice) | wakeup, typ, 0.5 ns step |
 | power-up flips against the 25 C, 1.2 V enrollment | at most 15% | 3.1 and 6.3% | powerup, slow, 85 C, 1.32 V, two seeds |
 | ones in the response | 45 to 55% (stretch) | 45.7 and 49.2% | powerup, slow, 85 C, 1.32 V |

@@ -129,3 +129,16 @@ finished theirs in a few minutes. The same deck started with `uic` ran its first
 the RDY latch reset and the sequencer's reset), so a start from zero is a candidate fix for the
 macro, wakeup and powerup benches, but a whole run with it has not been made yet, so the benches
 still compute the operating point.
+
+## Findings of the first whole CI run, not yet mended
+
+The macro bench met its function at typical (0 errors on both seeds, about 5.27 us simulated),
+at sf (both seeds) and at fs seed 1. At fast seed 2 it gave 610 wrong bits (496 read and 114
+streamed bits), while the read bench at fast had read its short pattern without error; the cause
+is not found yet. The same runs print repeat_flips, the bits that differ between the first
+power-up after reset and the second after the inverse checkerboard was stored and cleared: 19 and
+9 at typical, 15 and 13 at sf, 0 at fast seed 2 and fs seed 1. The powerup_repeat bench, whose two
+power-ups are driven alike from a source, differs in 0 and 1 bits, so the difference in the macro
+bench may come from the stored data surviving the clear or from the conditions of the two
+power-ups (clock phase at the PWR_EN rise, the state of the control block). Both stand on the
+pending list.
