@@ -113,7 +113,8 @@ not built yet, the row says so, and the part stands on the pending list (signoff
        flip.
      - Bench powerup_repeat, row powerup_clear (at most 0% at typical, two seeds). It held the
        stored data before each power-down, and one cell of 256 differed at seed 2, so the row is
-       on the pending list.
+       on the pending list. The macro bench's two power-ups differ in 19 and 9 bits at typical,
+       also listed (powerup_history).
    * - R3
      - The macro bench moves A and D a quarter cycle after the edge, so a hold time longer than
        the sequencer's launch delay is never seen, and the sequencer's flow does not know the
