@@ -54,7 +54,7 @@ row says otherwise.
 | figure | limit | result | bench, corner |
 |---|---|---|---|
 | read access, CLK to Q | at most 5 ns | 1.142 ns typ, 1.897 ns slow; read_errors 0 | read, typ and slow (uic start) |
-| read access, other corners | at most 5 ns | 0.822 ns fast, 1.494 ns sf, 1.490 ns fs | read, before the uic start |
+| read access, other corners | at most 5 ns | 0.822 ns fast, 1.494 ns sf, 1.452 ns fs; read_errors 0 | read, first CI run |
 | read power at 50 MHz | at most 0.3 mW | 0.0821 mW | read, typ |
 | bitline split at SAE | at least 150 mV (budget) | 314.4 mV typ, 302.2 mV slow | read |
 | read SNM, worst of 40 samples, 1.08 V | at least 40 mV | 132.0 typ, 187.0 slow, 67.3 fast, 180.0 sf, 79.1 fs mV | snm |
