@@ -42,6 +42,8 @@ xd7drive d7 slow vdd 0 sg13g2_buf_2
 .option method=trap chgtol=1e-16
 
 .control
+
+* the two runs are written out, because vectors made by let vanish with the plot of each tran
 tran 1n 700n uic
 let last = length(time) - 1
 let points = length(time)
