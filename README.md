@@ -60,7 +60,7 @@ row says otherwise.
 | read SNM, worst of 40 samples, 1.08 V | at least 40 mV | 132.0 typ, 187.0 slow, 67.3 fast, 180.0 sf, 79.1 fs mV | snm |
 | write, 2 ns wordline, worst of 40 samples | complete | 0.471 ns | write, slow |
 | whole macro, errors | 0 | 0 and 0 at typ, 0 at sf, 0 at fs seed 1, 610 at fast seed 2 | macro, first CI run |
-| wake-up, PWR_EN to settled array | at most 1000 ns | 169.7 ns (seed 2; seed 1 stopped in ngspice) | wakeup, typ, 0.5 ns step |
+| wake-up, PWR_EN to settled array | at most 1000 ns | 155.4 and 157.8 typ, 192.5 and 196.5 sf, 139.3 and 149.9 fs, 94.5 fast seed 2 ns; fast seed 1 stopped in ngspice, slow not finished | wakeup, first CI run |
 | power-up flips against the 25 C, 1.2 V enrollment | at most 15% | 3.1 and 6.3% | powerup, slow, 85 C, 1.32 V, two seeds |
 | ones in the response | 45 to 55% (stretch) | 45.7 and 49.2% | powerup, slow, 85 C, 1.32 V |
 | bits following stored data after a power-down | 0 | 0 and 0.39% (one cell) | powerup_repeat, typ, two seeds |
