@@ -122,6 +122,10 @@ word in a loop.
 
 ## Operating point of the macro bench at the slow corner
 
+The read bench's operating point, computed with the stored data as initial conditions, failed
+outright at slow ("Transient op failed, timestep too small"), so that bench now starts from its
+initial conditions (`uic`); it then read without error at all five corners.
+
 In the first whole CI run, both macro runs at slow (ss, 1.08 V, -40 C) were still in ngspice's
 dynamic gmin stepping for the operating point after 50 minutes, while the other corners had
 finished theirs in a few minutes. The same deck started with `uic` ran its first 100 ns at slow in
