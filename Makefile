@@ -19,8 +19,12 @@ check-generated:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# ten jobs at once: the ten macro runs (five corners, two seeds) are by far the longest, and
+# run together they leave no second round of them at the end of the run
+JOBS ?= 10
+
 test: build unit
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 demo: build
 	signoff sim $(CONFIG) macro --corner typ --samples 2

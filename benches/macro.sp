@@ -49,8 +49,13 @@ save v(xh.xmacro.xarray.xbit_14_0.q) v(xh.xmacro.xarray.xbit_14_0.qb) v(xh.xmacr
 save v(xh.xmacro.xarray.xbit_14_8.q) v(xh.xmacro.xarray.xbit_14_8.qb) v(xh.xmacro.xarray.xbit_14_9.q) v(xh.xmacro.xarray.xbit_14_9.qb) v(xh.xmacro.xarray.xbit_14_10.q) v(xh.xmacro.xarray.xbit_14_10.qb) v(xh.xmacro.xarray.xbit_14_11.q) v(xh.xmacro.xarray.xbit_14_11.qb) v(xh.xmacro.xarray.xbit_14_12.q) v(xh.xmacro.xarray.xbit_14_12.qb) v(xh.xmacro.xarray.xbit_14_13.q) v(xh.xmacro.xarray.xbit_14_13.qb) v(xh.xmacro.xarray.xbit_14_14.q) v(xh.xmacro.xarray.xbit_14_14.qb) v(xh.xmacro.xarray.xbit_14_15.q) v(xh.xmacro.xarray.xbit_14_15.qb)
 save v(xh.xmacro.xarray.xbit_15_0.q) v(xh.xmacro.xarray.xbit_15_0.qb) v(xh.xmacro.xarray.xbit_15_1.q) v(xh.xmacro.xarray.xbit_15_1.qb) v(xh.xmacro.xarray.xbit_15_2.q) v(xh.xmacro.xarray.xbit_15_2.qb) v(xh.xmacro.xarray.xbit_15_3.q) v(xh.xmacro.xarray.xbit_15_3.qb) v(xh.xmacro.xarray.xbit_15_4.q) v(xh.xmacro.xarray.xbit_15_4.qb) v(xh.xmacro.xarray.xbit_15_5.q) v(xh.xmacro.xarray.xbit_15_5.qb) v(xh.xmacro.xarray.xbit_15_6.q) v(xh.xmacro.xarray.xbit_15_6.qb) v(xh.xmacro.xarray.xbit_15_7.q) v(xh.xmacro.xarray.xbit_15_7.qb)
 save v(xh.xmacro.xarray.xbit_15_8.q) v(xh.xmacro.xarray.xbit_15_8.qb) v(xh.xmacro.xarray.xbit_15_9.q) v(xh.xmacro.xarray.xbit_15_9.qb) v(xh.xmacro.xarray.xbit_15_10.q) v(xh.xmacro.xarray.xbit_15_10.qb) v(xh.xmacro.xarray.xbit_15_11.q) v(xh.xmacro.xarray.xbit_15_11.qb) v(xh.xmacro.xarray.xbit_15_12.q) v(xh.xmacro.xarray.xbit_15_12.qb) v(xh.xmacro.xarray.xbit_15_13.q) v(xh.xmacro.xarray.xbit_15_13.qb) v(xh.xmacro.xarray.xbit_15_14.q) v(xh.xmacro.xarray.xbit_15_14.qb) v(xh.xmacro.xarray.xbit_15_15.q) v(xh.xmacro.xarray.xbit_15_15.qb)
+* every state is set while PWR_EN is low at the start, so the run starts from zero (uic); the
+* operating point of the whole harness at the slow corner took longer than the transient
+* no 0.25 ns step cap here, unlike the wakeup and powerup benches: over 5 us it costs a fifth more
+* timepoints, and the tight charge tolerance alone carried both typical seeds through the first
+* power-up race (design notes, run time of the macro bench)
 stop when v(done) gt 0.6
-tran 1n 8u 0 0.25n
+tran 1n 8u uic
 let last = length(time) - 1
 let finish = time[last] * 1e9
 echo "t_done_ns = $&finish"

@@ -11,8 +11,8 @@ vclock clock_source 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 
 xh clock_source clk pwr_en ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 q0 q1 q2 q3 q4 q5 q6 q7 rdy vdd vdd 0 gibkeysram_harness
 
-* PWR_EN rises at 50 ns; no access
-vpwr spwr 0 pwl(0 0 50n 0 50.1n {vdd})
+* PWR_EN rises at 20 ns, once the header's gate is up from the zero start; no access
+vpwr spwr 0 pwl(0 0 20n 0 20.1n {vdd})
 vlow slow 0 0
 xpwr_endrive pwr_en spwr vdd 0 sg13g2_buf_2
 xcedrive ce slow vdd 0 sg13g2_buf_2
@@ -36,6 +36,8 @@ itherm vdd therm 1u
 xtherm therm therm 0 0 sg13_lv_nmos w=1u l=1u
 
 .option method=trap chgtol=1e-16
+* both runs start from zero (uic): every state is set while PWR_EN is low, and the operating
+* point of the harness failed at several corners
 
 .control
 save v(rdy) v(therm)
@@ -72,7 +74,7 @@ save v(xh.xmacro.xarray.xbit_14_8.q) v(xh.xmacro.xarray.xbit_14_8.qb) v(xh.xmacr
 save v(xh.xmacro.xarray.xbit_15_0.q) v(xh.xmacro.xarray.xbit_15_0.qb) v(xh.xmacro.xarray.xbit_15_1.q) v(xh.xmacro.xarray.xbit_15_1.qb) v(xh.xmacro.xarray.xbit_15_2.q) v(xh.xmacro.xarray.xbit_15_2.qb) v(xh.xmacro.xarray.xbit_15_3.q) v(xh.xmacro.xarray.xbit_15_3.qb) v(xh.xmacro.xarray.xbit_15_4.q) v(xh.xmacro.xarray.xbit_15_4.qb) v(xh.xmacro.xarray.xbit_15_5.q) v(xh.xmacro.xarray.xbit_15_5.qb) v(xh.xmacro.xarray.xbit_15_6.q) v(xh.xmacro.xarray.xbit_15_6.qb) v(xh.xmacro.xarray.xbit_15_7.q) v(xh.xmacro.xarray.xbit_15_7.qb)
 save v(xh.xmacro.xarray.xbit_15_8.q) v(xh.xmacro.xarray.xbit_15_8.qb) v(xh.xmacro.xarray.xbit_15_9.q) v(xh.xmacro.xarray.xbit_15_9.qb) v(xh.xmacro.xarray.xbit_15_10.q) v(xh.xmacro.xarray.xbit_15_10.qb) v(xh.xmacro.xarray.xbit_15_11.q) v(xh.xmacro.xarray.xbit_15_11.qb) v(xh.xmacro.xarray.xbit_15_12.q) v(xh.xmacro.xarray.xbit_15_12.qb) v(xh.xmacro.xarray.xbit_15_13.q) v(xh.xmacro.xarray.xbit_15_13.qb) v(xh.xmacro.xarray.xbit_15_14.q) v(xh.xmacro.xarray.xbit_15_14.qb) v(xh.xmacro.xarray.xbit_15_15.q) v(xh.xmacro.xarray.xbit_15_15.qb)
 stop when v(rdy) gt 0.8
-tran 1n 1500n 0 0.25n
+tran 1n 1500n 0 0.25n uic
 let last = length(time) - 1
 let ready = time[last] * 1e9
 let thermometer = v(therm)[last] * 1e3
@@ -96,7 +98,7 @@ alterparam vdd = 1.2
 reset
 option temp = 25
 stop when v(rdy) gt 0.8
-tran 1n 1500n 0 0.25n
+tran 1n 1500n 0 0.25n uic
 let last = length(time) - 1
 let ready = time[last] * 1e9
 let thermometer = v(therm)[last] * 1e3

@@ -51,7 +51,19 @@ save v(xh.xmacro.xarray.xbit_14_0.q) v(xh.xmacro.xarray.xbit_14_0.qb) v(xh.xmacr
 save v(xh.xmacro.xarray.xbit_14_8.q) v(xh.xmacro.xarray.xbit_14_8.qb) v(xh.xmacro.xarray.xbit_14_9.q) v(xh.xmacro.xarray.xbit_14_9.qb) v(xh.xmacro.xarray.xbit_14_10.q) v(xh.xmacro.xarray.xbit_14_10.qb) v(xh.xmacro.xarray.xbit_14_11.q) v(xh.xmacro.xarray.xbit_14_11.qb) v(xh.xmacro.xarray.xbit_14_12.q) v(xh.xmacro.xarray.xbit_14_12.qb) v(xh.xmacro.xarray.xbit_14_13.q) v(xh.xmacro.xarray.xbit_14_13.qb) v(xh.xmacro.xarray.xbit_14_14.q) v(xh.xmacro.xarray.xbit_14_14.qb) v(xh.xmacro.xarray.xbit_14_15.q) v(xh.xmacro.xarray.xbit_14_15.qb)
 save v(xh.xmacro.xarray.xbit_15_0.q) v(xh.xmacro.xarray.xbit_15_0.qb) v(xh.xmacro.xarray.xbit_15_1.q) v(xh.xmacro.xarray.xbit_15_1.qb) v(xh.xmacro.xarray.xbit_15_2.q) v(xh.xmacro.xarray.xbit_15_2.qb) v(xh.xmacro.xarray.xbit_15_3.q) v(xh.xmacro.xarray.xbit_15_3.qb) v(xh.xmacro.xarray.xbit_15_4.q) v(xh.xmacro.xarray.xbit_15_4.qb) v(xh.xmacro.xarray.xbit_15_5.q) v(xh.xmacro.xarray.xbit_15_5.qb) v(xh.xmacro.xarray.xbit_15_6.q) v(xh.xmacro.xarray.xbit_15_6.qb) v(xh.xmacro.xarray.xbit_15_7.q) v(xh.xmacro.xarray.xbit_15_7.qb)
 save v(xh.xmacro.xarray.xbit_15_8.q) v(xh.xmacro.xarray.xbit_15_8.qb) v(xh.xmacro.xarray.xbit_15_9.q) v(xh.xmacro.xarray.xbit_15_9.qb) v(xh.xmacro.xarray.xbit_15_10.q) v(xh.xmacro.xarray.xbit_15_10.qb) v(xh.xmacro.xarray.xbit_15_11.q) v(xh.xmacro.xarray.xbit_15_11.qb) v(xh.xmacro.xarray.xbit_15_12.q) v(xh.xmacro.xarray.xbit_15_12.qb) v(xh.xmacro.xarray.xbit_15_13.q) v(xh.xmacro.xarray.xbit_15_13.qb) v(xh.xmacro.xarray.xbit_15_14.q) v(xh.xmacro.xarray.xbit_15_14.qb) v(xh.xmacro.xarray.xbit_15_15.q) v(xh.xmacro.xarray.xbit_15_15.qb)
-tran 1n 1.7u 0 0.25n
+* every state is set while PWR_EN is low at the start, so the run starts from zero (uic); an
+* operating point of the whole harness at the slow corner took longer than the transient
+* the run stops three clock periods after RDY rises, which leaves a CLK low phase for the
+* precharge with two to spare; a RDY that never rises leaves the run at 1.5 us, past the limit
+stop when v(rdy) gt 0.8
+tran 1n 1.5u 0 0.25n uic
+let finish = time[length(time) - 1]
+if finish lt 1.49e-6
+  let until = finish + 60e-9
+  delete all
+  stop when time gt $&until
+  resume
+end
 
 let half = supply / 2
 let level98 = 0.98 * supply
