@@ -30,9 +30,10 @@ not built yet, the row says so, and the part stands on the pending list (signoff
      - Each bench is profiled at typical before it is committed and carries ``minutes`` where it
        needs more than the default. The planted fault is aimed at the write bench.
      - The README gives each bench's measured run time, and ``.ci/run`` prints the whole run's
-       wall time. Still open: the macro, wakeup and powerup benches need a 0.25 ns step to get
-       through the power-up race in ngspice and are far over their budgets, so CI takes well over
-       60 min.
+       wall time. Still open: a macro run costs 55 to 65 min on one core (about 50000 timepoints
+       of a circuit whose device evaluation takes 13 ms an iteration), so the ten macro runs of the
+       function rows alone take about 600 core minutes and CI takes well over 60 min on eight
+       cores. The profile and what was tried are in the design notes.
    * - B3
      - The 15% flip limit alone does not make a usable key after BCH[255,21,111].
      - serious

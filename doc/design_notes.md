@@ -128,11 +128,54 @@ initial conditions (`uic`); it then read without error at all five corners.
 
 In the first whole CI run, both macro runs at slow (ss, 1.08 V, -40 C) were still in ngspice's
 dynamic gmin stepping for the operating point after 50 minutes, while the other corners had
-finished theirs in a few minutes. The same deck started with `uic` ran its first 100 ns at slow in
-54 s with no error. Every state of the macro is set while PWR_EN is low at the start (the clear,
-the RDY latch reset and the sequencer's reset), so a start from zero is a candidate fix for the
-macro, wakeup and powerup benches, but a whole run with it has not been made yet, so the benches
-still compute the operating point.
+finished theirs in a few minutes, and the powerup bench's operating point failed outright at
+several points ("Transient op failed ... trouble with node xh.xclock.net1"). Every state of the
+macro is set while PWR_EN is low at the start (the clear, the RDY latch reset and the sequencer's
+reset), so the macro, wakeup and powerup benches now start from zero (`uic`). With it, the wakeup
+bench ran both slow seeds to the end (t_wake 274.0 and 276.9 ns) and the powerup bench both typical
+seeds at 85 C and 1.32 V, where one of them had stopped in the first CI run.
+
+## Run time of the harness benches
+
+The macro bench ran about 65 minutes a run in the first CI run, eight times its 8 minute budget,
+and the whole CI did not finish within two hours. A profile of the typical run (ngspice's rusage,
+first 1 to 1.5 us of the macro deck, one core each, two or three runs sharing the machine):
+
+- The circuit has 8923 equations. Device evaluation (matrix load) takes 82% of the time, about
+  13 ms per Newton iteration, nearly all of it the 2100 PSP transistors, 1536 of them in the array.
+  A timepoint takes 3.4 iterations; about a fifth of the timepoints are rejected by the truncation
+  check, none by the iteration limit (`itl4=40` gave the same counts).
+- After each clock edge of an access cycle the step stays at 10 to 20 ps for about 1.5 ns, about
+  100 timepoints an edge and 220 a cycle; a cycle with the array off takes about 90. The 0.25 ns
+  step cap adds about 50 a cycle. The whole run is about 255 cycles (two power-ups with the minimum
+  off time and a 32-word stream each, and 128 accesses), about 50000 timepoints, 55 to 65 minutes.
+
+Tried against the step count, on the first microsecond of the typical deck (first power-up race
+and 20 stream cycles):
+
+| setting | result |
+|---|---|
+| `reltol=2e-3`, with 1 ns and 2 ns maximum steps | stopped in the power-up race, both seeds |
+| trapezoidal at the default charge tolerance | stopped at 466 ns: the cell nodes crossed the race in 1 ns steps, their charge being below the `chgtol` floor |
+| gear, with `chgtol=1e-16` or with `reltol=1e-4` | stopped at 421 and 482 ns |
+| `cshunt` of 1e-17 and 1e-16 F, trapezoidal and gear | stopped at 432 to 471 ns |
+| `newtrunc`, trapezoidal and gear | stopped at 469 and 422 ns |
+| a sine bench clock, so that the clock has no breakpoints | stopped at 487 ns |
+| `reltol=3e-3` | stopped at 473 ns |
+| no step cap (maximum step 1 ns), `chgtol=1e-16` | both typical seeds through the first race; seed 2 took 419 s, against 498 s with the cap |
+
+Options set at a stop do not take effect when the run resumes (checked on an RC deck), so the
+tolerances cannot be tightened around the power-up alone. The macro bench now runs without the
+step cap, which saves about a fifth of its timepoints. The powerup bench without the cap stopped at
+seed 1 with "trouble with node xh.xmacro.xheader.en_b" as RDY rose, so the powerup and wakeup
+benches keep it. The wakeup bench now stops three clock periods after RDY rises instead of running
+the sequencer's first stream (1.7 us), and the powerup bench raises PWR_EN at 20 ns instead of
+50 ns.
+
+Ten macro runs (five corners, two seeds, as the function rows lock them) take about 600 core
+minutes, so the CI cannot finish in 60 minutes on eight cores with this simulator and these
+models, whatever the rest costs. `make test` runs ten jobs at once so that all ten macro runs start
+together.
 
 ## Findings of the first whole CI run, not yet mended
 
