@@ -189,3 +189,18 @@ power-ups are driven alike from a source, differs in 0 and 1 bits, so the differ
 bench may come from the stored data surviving the clear or from the conditions of the two
 power-ups (clock phase at the PWR_EN rise, the state of the control block). Both stand on the
 pending list.
+
+## Inverted reads at the fast corner in the macro bench
+
+In the macro runs at fast (both seeds), every host read returned the other checkerboard word
+(0xaa where 0x55 was written and 0x55 where 0xaa was), while the read bench at fast reads its
+pattern without error (t_access 0.822 ns). The likely cause, not yet shown by a run: the logic
+in the co-simulation keeps whole-nanosecond time (see "Time reversal reported by the logic co-simulation"), so a Q edge that comes less than
+about 1 ns after the CLK edge reaches the logic in the same tick as that CLK edge, and the flops
+that sample Q at that edge (the harness's read check and the sequencer's stream) take the next
+word instead of the one read. At typical CLK to Q is 1.14 ns and the reads are right. In silicon
+the sampling flop holds the old Q, since Q changes 0.8 ns after CLK. The fix, not made yet, is a
+delay of about 2 ns in the bridges that carry Q into the logic, so that a Q edge always reaches
+the logic after the CLK edge that launched it, and a run at fast to show it. Any change to the
+harness also moves the timepoints of the power-up race in every harness bench, so it comes with a
+whole CI run.
