@@ -105,7 +105,8 @@ not built yet, the row says so, and the part stands on the pending list (signoff
      - The sequencer holds PWR_EN low for at least 16 cycles (320 ns at 50 MHz), also after its
        reset, and until its synchronised RDY is low. The macro bench powers down through the
        sequencer.
-     - Row function_typ. The minimum PWR_EN low time simulated at every corner is not built yet.
+     - Row function_typ, on the pending list while a run stops in the power-up race. The minimum
+       PWR_EN low time simulated at every corner is not built yet.
    * - R2
      - If the clear fails, the cells come back with the last data written, and no bench sees it.
      - serious
@@ -114,8 +115,8 @@ not built yet, the row says so, and the part stands on the pending list (signoff
        flip.
      - Bench powerup_repeat, row powerup_clear (at most 0% at typical, two seeds). It held the
        stored data before each power-down, and one cell of 256 differed at seed 2, so the row is
-       on the pending list. The macro bench's two power-ups differ in 19 and 9 bits at typical,
-       also listed (powerup_history).
+       on the pending list. The macro bench's two power-ups differ in 8 bits at typical seed 2
+       and 3 at fs seed 1, also listed (powerup_history).
    * - R3
      - The macro bench moves A and D a quarter cycle after the edge, so a hold time longer than
        the sequencer's launch delay is never seen, and the sequencer's flow does not know the

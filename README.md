@@ -53,48 +53,49 @@ row says otherwise.
 
 | figure | limit | result | bench, corner |
 |---|---|---|---|
-| read access, CLK to Q | at most 5 ns | 1.142 ns typ, 1.897 ns slow; read_errors 0 | read, typ and slow (uic start) |
-| read access, other corners | at most 5 ns | 0.822 ns fast, 1.494 ns sf, 1.452 ns fs; read_errors 0 | read, first CI run |
-| read power at 50 MHz | at most 0.3 mW | 0.0821 mW | read, typ |
-| bitline split at SAE | at least 150 mV (budget) | 314.4 mV typ, 302.2 mV slow | read |
-| read SNM, worst of 40 samples, 1.08 V | at least 40 mV | 132.0 typ, 187.0 slow, 67.3 fast, 180.0 sf, 79.1 fs mV | snm |
-| write, 2 ns wordline, worst of 40 samples | complete | 0.471 ns | write, slow |
-| whole macro, errors | 0 | 0 and 0 at typ, 0 at sf, 0 at fs seed 1, 610 at fast seed 2 | macro, first CI run |
-| wake-up, PWR_EN to settled array | at most 1000 ns | 155.4 and 157.8 typ, 192.5 and 196.5 sf, 139.3 and 149.9 fs, 94.5 fast seed 2 ns; fast seed 1 stopped in ngspice, slow not finished | wakeup, first CI run |
-| power-up flips against the 25 C, 1.2 V enrollment | at most 15% | 3.1 and 6.3% | powerup, slow, 85 C, 1.32 V, two seeds |
-| ones in the response | 45 to 55% (stretch) | 45.7 and 49.2% | powerup, slow, 85 C, 1.32 V |
-| bits following stored data after a power-down | 0 | 0 and 0.39% (one cell) | powerup_repeat, typ, two seeds |
-| retention leakage of the array | at most 300 nA | 351.4 nA | leak, fast |
+| read access, CLK to Q | at most 5 ns | 1.142 typ, 1.897 slow, 0.822 fast, 1.494 sf, 1.452 fs ns; read_errors 0 | read, CI run of 2f69076 |
+| read power at 50 MHz | at most 0.3 mW | 0.0821 mW | read, typ, CI run of 2f69076 |
+| bitline split at SAE | at least 150 mV (budget) | 314.4 typ, 302.2 slow, 348.5 fast, 264.5 sf, 304.3 fs mV | read, CI run of 2f69076 |
+| read SNM, worst of 40 samples, 1.08 V | at least 40 mV | 132.0 typ, 187.0 slow, 67.3 fast, 180.0 sf, 79.1 fs mV | snm, CI run of 2f69076 |
+| write, 2 ns wordline, worst of 40 samples | complete | 0.471 ns | write, slow, CI run of 2f69076 |
+| whole macro, errors | 0 | 0 at typ seed 2 and fs seed 1; 629 and 610 at fast (every read returned the other word); typ seed 1, both sf, both slow and fs seed 2 stopped in ngspice | macro, CI run of 2f69076 |
+| wake-up, PWR_EN to settled array | at most 1000 ns | 156.0 and 157.7 typ, 274.0 and 276.9 slow, 192.8 and 196.0 sf, 139.0 and 149.9 fs ns; both fast runs stopped in ngspice | wakeup, CI run of 2f69076 |
+| power-up flips against the 25 C, 1.2 V enrollment | at most 15% | at most 10.547% over the 30 of 40 runs that finished; 10 stopped in ngspice | powerup, every corner and point, CI run of 2f69076 |
+| ones in the response | 45 to 55% (stretch) | 47.3 to 52.3% over the 30 runs that finished | powerup, CI run of 2f69076 |
+| bits following stored data after a power-down | 0 | 0 and 0.391% (one cell) | powerup_repeat, typ, two seeds, CI run of 2f69076 |
+| retention leakage of the array | at most 300 nA | 347.4 and 351.4 nA | leak, fast, CI run of 2f69076 |
 | header wake-up | budget 500 ns at slow | 173.7 typ, 321.6 slow, 99.9 fast ns | header block bench |
 
-The whole-macro function at the corners other than typical, the wake-up at every corner and the
-power-up flips at the other corners and points were not run outside CI. The rows that are not
-met, and every part not built yet, are listed in `signoff/pending`, which CI prints.
+"CI run of 2f69076" is one whole `.ci/run` from a clean clone of that commit (78 minutes on eight
+cores). The rows that are not met, and every part not built yet, are listed in `signoff/pending`,
+which CI prints. The power-up races that stop in ngspice are described in the design notes.
 
 ## Bench run times
 
-Measured at typical on one core each, with other runs sharing the machine, so they are upper
-figures.
+Measured in the CI run of 2f69076, ten jobs sharing eight cores, so they are upper figures for
+one core; the shortest runs of the macro, wakeup and powerup benches are the ones that stopped
+early in ngspice.
 
-| bench | run time on one core | budget |
+| bench | run time | budget on one core |
 |---|---|---|
-| macro | about 40 min at a 0.25 ns step (estimated from 620 ns in 264 s) | 8 min |
-| wakeup | about 16 min (983 s for two runs on two cores, 0.5 ns step) | 2 min |
-| powerup | about 3.6 min (216 s for two runs on two cores) | 2 min |
-| powerup_repeat | about 8 min (487 s, one run) | 2 min |
-| read | 95 s | 3 min |
-| leak | 27 s for two samples | 1 min |
-| snm | under 1 s a sample (18 s for 40) | 10 s a sample |
-| write | 6 to 15 s a sample (242 s for 40 on two cores) | 10 s a sample |
+| macro | 63 to 73 min for a whole run (5.3 us simulated) | 8 min |
+| wakeup | 5 to 8 min | 2 min |
+| powerup | 3 to 6.5 min | 2 min |
+| powerup_repeat | about 9 min | 2 min |
+| read | 2.1 to 2.7 min | 3 min |
+| leak | 12 s | 1 min |
+| snm | under 1 s a sample | 10 s a sample |
+| write | 13 to 27 s a sample | 10 s a sample |
 
-The macro, wakeup and powerup benches are far over their budgets, because the power-up race needs
-a tight charge tolerance and a 0.25 ns step to get through ngspice (see the design notes), so a
-whole CI run takes well over the 60 minutes aimed at.
+The macro bench is far over its budget: its circuit has 8923 equations whose device evaluation
+takes about 13 ms a Newton iteration, and a whole run takes about 50000 timepoints (the profile
+is in the design notes). The ten macro runs that the function rows lock take about 600 core
+minutes, so CI takes well over the 60 minutes aimed at.
 
 ## Use
 
     make demo    # the macro bench at typical: prints the 256-bit response and the error count
-    make test    # CI's test: the project's own tests, then signoff run signoff/gibkeysram.toml
+    make test    # CI's test: the project's own tests, then signoff run -j 10 signoff/gibkeysram.toml
 
 `make test` needs `signoff`, the project's sign-off tool, on the path. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. `.ci/run` installs what the tests use, runs

@@ -190,6 +190,30 @@ bench may come from the stored data surviving the clear or from the conditions o
 power-ups (clock phase at the PWR_EN rise, the state of the control block). Both stand on the
 pending list.
 
+## Findings of the CI run of 2f69076
+
+The whole CI took 78 minutes (ten jobs on eight cores), the spec group 4509 s of it.
+
+- The macro bench, now without the step cap, stopped with "timestep too small ... cause
+  unrecorded" in six of ten runs, always in a power-up race: typ seed 1 at 4385 ns and sf seed 2
+  at 4365 ns in the second power-up, sf seed 1, fs seed 2 and both slow runs in the first
+  (504 to 679 ns). In the sf seed 1 run, dumped to its end, the steps had grown to 0.4 to 0.6 ns
+  while cell nodes moved 0.1 V a step, with a few millivolts of overshoot, and the clock, RDY and
+  READY nodes alternated in sign around 0 V from step to step. So `chgtol=1e-16` alone does not
+  hold the step small enough through the race, and the function at typical, met in the first CI
+  run with the cap, is not met in this one.
+- The powerup bench (with the cap) stopped in 10 of 40 runs, 126 to 193 ns into the run, on the
+  clock buffer's nodes (clk, xh.xclock.net1) or the header's EN_B: static, strongly driven nodes,
+  where trapezoidal integration rings. The 30 runs that finished flip at most 10.547%.
+- The wakeup bench met the limit at typ, slow, sf and fs (worst 276.9 ns at slow) and stopped at
+  fast in both runs at 503 and 505 ns, just after VOK rose.
+
+A fix has to make the power-up race numerically sound rather than trade one setting for another:
+the next candidates are a damped integration on the stiff logic nodes (trapezoidal with `xmu`
+below 0.5 was tried only at typical, before the start from zero) and a short step only while the
+array is powering, for example from breakpoints that the logic raises between PWR_EN rising and
+RDY.
+
 ## Inverted reads at the fast corner in the macro bench
 
 In the macro runs at fast (both seeds), every host read returned the other checkerboard word
