@@ -218,8 +218,11 @@ RDY.
 
 In the macro runs at fast (both seeds), every host read returned the other checkerboard word
 (0xaa where 0x55 was written and 0x55 where 0xaa was), while the read bench at fast reads its
-pattern without error (t_access 0.822 ns). The likely cause, not yet shown by a run: the logic
-in the co-simulation keeps whole-nanosecond time (see "Time reversal reported by the logic co-simulation"), so a Q edge that comes less than
+pattern without error (t_access 0.822 ns). The data of the CI run of 2f69076 show a shift by
+one word: at fast the second key stream differs from the cell nodes in 133 and 114 bits as
+streamed, and in 0 of 248 bits when each streamed word is set against the cells of the next
+address; at typ seed 2 and fs seed 1 it matches as streamed (0 bits) and differs by 129 and 131
+shifted. The likely cause: the logic in the co-simulation keeps whole-nanosecond time (see "Time reversal reported by the logic co-simulation"), so a Q edge that comes less than
 about 1 ns after the CLK edge reaches the logic in the same tick as that CLK edge, and the flops
 that sample Q at that edge (the harness's read check and the sequencer's stream) take the next
 word instead of the one read. At typical CLK to Q is 1.14 ns and the reads are right. In silicon
