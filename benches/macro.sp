@@ -52,8 +52,9 @@ save v(xh.xmacro.xarray.xbit_15_8.q) v(xh.xmacro.xarray.xbit_15_8.qb) v(xh.xmacr
 * every state is set while PWR_EN is low at the start, so the run starts from zero (uic); the
 * operating point of the whole harness at the slow corner took longer than the transient
 * no 0.25 ns step cap here, unlike the wakeup and powerup benches: over 5 us it costs a fifth more
-* timepoints, and the tight charge tolerance alone carried both typical seeds through the first
-* power-up race (design notes, run time of the macro bench)
+* timepoints; the tight charge tolerance alone carried both typical seeds through the first
+* power-up race but not typical seed 1 through the second (design notes, run time of the harness
+* benches and the findings of the CI run of 2f69076)
 stop when v(done) gt 0.6
 tran 1n 8u uic
 let last = length(time) - 1

@@ -166,7 +166,8 @@ and 20 stream cycles):
 
 Options set at a stop do not take effect when the run resumes (checked on an RC deck), so the
 tolerances cannot be tightened around the power-up alone. The macro bench now runs without the
-step cap, which saves about a fifth of its timepoints. The powerup bench without the cap stopped at
+step cap, which saves about a fifth of its timepoints and cost typical seed 1 in the second race
+(see the findings of the CI run of 2f69076). The powerup bench without the cap stopped at
 seed 1 with "trouble with node xh.xmacro.xheader.en_b" as RDY rose, so the powerup and wakeup
 benches keep it. The wakeup bench now stops three clock periods after RDY rises instead of running
 the sequencer's first stream (1.7 us), and the powerup bench raises PWR_EN at 20 ns instead of
