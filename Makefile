@@ -3,13 +3,21 @@ PYTHON ?= python3
 
 include Makefile.cosim
 
-.PHONY: all build check-generated unit test demo clean
+CONFIGS := signoff/gibkeysram.toml signoff/gibkeysram_array.toml
+
+.PHONY: all build layout check-generated unit test demo clean
 
 all: build
 
-build: harness check-generated
+build: harness layout check-generated
 
-GENERATED := cells/gibkeysram_array.spice benches/stored_array.ic benches/stored_macro.ic
+layout: build/layout/gibkeysram_array.gds
+
+build/layout/gibkeysram_array.gds: layout/gibkeysram_array.py
+	$(PYTHON) layout/gibkeysram_array.py $@
+
+GENERATED := cells/gibkeysram_array.spice benches/stored_array.ic benches/stored_macro.ic \
+	benches/cell_split.inc
 
 # generated netlists are committed; a stale copy fails the build
 check-generated:

@@ -3,6 +3,8 @@ gibkeysram array retention leakage
 * current is VDDA's plus what flows into the 32 bitlines, read at the end of the transient
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/cells/gibkeysram_decoder.spice
+.include $ROOT/cells/gibkeysram_prewr.spice
 
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}

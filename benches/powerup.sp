@@ -41,38 +41,38 @@ xtherm therm therm 0 0 sg13_lv_nmos w=1u l=1u
 
 .control
 save v(rdy) v(therm)
-save v(xh.xmacro.xarray.xbit_0_0.q) v(xh.xmacro.xarray.xbit_0_0.qb) v(xh.xmacro.xarray.xbit_0_1.q) v(xh.xmacro.xarray.xbit_0_1.qb) v(xh.xmacro.xarray.xbit_0_2.q) v(xh.xmacro.xarray.xbit_0_2.qb) v(xh.xmacro.xarray.xbit_0_3.q) v(xh.xmacro.xarray.xbit_0_3.qb) v(xh.xmacro.xarray.xbit_0_4.q) v(xh.xmacro.xarray.xbit_0_4.qb) v(xh.xmacro.xarray.xbit_0_5.q) v(xh.xmacro.xarray.xbit_0_5.qb) v(xh.xmacro.xarray.xbit_0_6.q) v(xh.xmacro.xarray.xbit_0_6.qb) v(xh.xmacro.xarray.xbit_0_7.q) v(xh.xmacro.xarray.xbit_0_7.qb)
-save v(xh.xmacro.xarray.xbit_0_8.q) v(xh.xmacro.xarray.xbit_0_8.qb) v(xh.xmacro.xarray.xbit_0_9.q) v(xh.xmacro.xarray.xbit_0_9.qb) v(xh.xmacro.xarray.xbit_0_10.q) v(xh.xmacro.xarray.xbit_0_10.qb) v(xh.xmacro.xarray.xbit_0_11.q) v(xh.xmacro.xarray.xbit_0_11.qb) v(xh.xmacro.xarray.xbit_0_12.q) v(xh.xmacro.xarray.xbit_0_12.qb) v(xh.xmacro.xarray.xbit_0_13.q) v(xh.xmacro.xarray.xbit_0_13.qb) v(xh.xmacro.xarray.xbit_0_14.q) v(xh.xmacro.xarray.xbit_0_14.qb) v(xh.xmacro.xarray.xbit_0_15.q) v(xh.xmacro.xarray.xbit_0_15.qb)
-save v(xh.xmacro.xarray.xbit_1_0.q) v(xh.xmacro.xarray.xbit_1_0.qb) v(xh.xmacro.xarray.xbit_1_1.q) v(xh.xmacro.xarray.xbit_1_1.qb) v(xh.xmacro.xarray.xbit_1_2.q) v(xh.xmacro.xarray.xbit_1_2.qb) v(xh.xmacro.xarray.xbit_1_3.q) v(xh.xmacro.xarray.xbit_1_3.qb) v(xh.xmacro.xarray.xbit_1_4.q) v(xh.xmacro.xarray.xbit_1_4.qb) v(xh.xmacro.xarray.xbit_1_5.q) v(xh.xmacro.xarray.xbit_1_5.qb) v(xh.xmacro.xarray.xbit_1_6.q) v(xh.xmacro.xarray.xbit_1_6.qb) v(xh.xmacro.xarray.xbit_1_7.q) v(xh.xmacro.xarray.xbit_1_7.qb)
-save v(xh.xmacro.xarray.xbit_1_8.q) v(xh.xmacro.xarray.xbit_1_8.qb) v(xh.xmacro.xarray.xbit_1_9.q) v(xh.xmacro.xarray.xbit_1_9.qb) v(xh.xmacro.xarray.xbit_1_10.q) v(xh.xmacro.xarray.xbit_1_10.qb) v(xh.xmacro.xarray.xbit_1_11.q) v(xh.xmacro.xarray.xbit_1_11.qb) v(xh.xmacro.xarray.xbit_1_12.q) v(xh.xmacro.xarray.xbit_1_12.qb) v(xh.xmacro.xarray.xbit_1_13.q) v(xh.xmacro.xarray.xbit_1_13.qb) v(xh.xmacro.xarray.xbit_1_14.q) v(xh.xmacro.xarray.xbit_1_14.qb) v(xh.xmacro.xarray.xbit_1_15.q) v(xh.xmacro.xarray.xbit_1_15.qb)
-save v(xh.xmacro.xarray.xbit_2_0.q) v(xh.xmacro.xarray.xbit_2_0.qb) v(xh.xmacro.xarray.xbit_2_1.q) v(xh.xmacro.xarray.xbit_2_1.qb) v(xh.xmacro.xarray.xbit_2_2.q) v(xh.xmacro.xarray.xbit_2_2.qb) v(xh.xmacro.xarray.xbit_2_3.q) v(xh.xmacro.xarray.xbit_2_3.qb) v(xh.xmacro.xarray.xbit_2_4.q) v(xh.xmacro.xarray.xbit_2_4.qb) v(xh.xmacro.xarray.xbit_2_5.q) v(xh.xmacro.xarray.xbit_2_5.qb) v(xh.xmacro.xarray.xbit_2_6.q) v(xh.xmacro.xarray.xbit_2_6.qb) v(xh.xmacro.xarray.xbit_2_7.q) v(xh.xmacro.xarray.xbit_2_7.qb)
-save v(xh.xmacro.xarray.xbit_2_8.q) v(xh.xmacro.xarray.xbit_2_8.qb) v(xh.xmacro.xarray.xbit_2_9.q) v(xh.xmacro.xarray.xbit_2_9.qb) v(xh.xmacro.xarray.xbit_2_10.q) v(xh.xmacro.xarray.xbit_2_10.qb) v(xh.xmacro.xarray.xbit_2_11.q) v(xh.xmacro.xarray.xbit_2_11.qb) v(xh.xmacro.xarray.xbit_2_12.q) v(xh.xmacro.xarray.xbit_2_12.qb) v(xh.xmacro.xarray.xbit_2_13.q) v(xh.xmacro.xarray.xbit_2_13.qb) v(xh.xmacro.xarray.xbit_2_14.q) v(xh.xmacro.xarray.xbit_2_14.qb) v(xh.xmacro.xarray.xbit_2_15.q) v(xh.xmacro.xarray.xbit_2_15.qb)
-save v(xh.xmacro.xarray.xbit_3_0.q) v(xh.xmacro.xarray.xbit_3_0.qb) v(xh.xmacro.xarray.xbit_3_1.q) v(xh.xmacro.xarray.xbit_3_1.qb) v(xh.xmacro.xarray.xbit_3_2.q) v(xh.xmacro.xarray.xbit_3_2.qb) v(xh.xmacro.xarray.xbit_3_3.q) v(xh.xmacro.xarray.xbit_3_3.qb) v(xh.xmacro.xarray.xbit_3_4.q) v(xh.xmacro.xarray.xbit_3_4.qb) v(xh.xmacro.xarray.xbit_3_5.q) v(xh.xmacro.xarray.xbit_3_5.qb) v(xh.xmacro.xarray.xbit_3_6.q) v(xh.xmacro.xarray.xbit_3_6.qb) v(xh.xmacro.xarray.xbit_3_7.q) v(xh.xmacro.xarray.xbit_3_7.qb)
-save v(xh.xmacro.xarray.xbit_3_8.q) v(xh.xmacro.xarray.xbit_3_8.qb) v(xh.xmacro.xarray.xbit_3_9.q) v(xh.xmacro.xarray.xbit_3_9.qb) v(xh.xmacro.xarray.xbit_3_10.q) v(xh.xmacro.xarray.xbit_3_10.qb) v(xh.xmacro.xarray.xbit_3_11.q) v(xh.xmacro.xarray.xbit_3_11.qb) v(xh.xmacro.xarray.xbit_3_12.q) v(xh.xmacro.xarray.xbit_3_12.qb) v(xh.xmacro.xarray.xbit_3_13.q) v(xh.xmacro.xarray.xbit_3_13.qb) v(xh.xmacro.xarray.xbit_3_14.q) v(xh.xmacro.xarray.xbit_3_14.qb) v(xh.xmacro.xarray.xbit_3_15.q) v(xh.xmacro.xarray.xbit_3_15.qb)
-save v(xh.xmacro.xarray.xbit_4_0.q) v(xh.xmacro.xarray.xbit_4_0.qb) v(xh.xmacro.xarray.xbit_4_1.q) v(xh.xmacro.xarray.xbit_4_1.qb) v(xh.xmacro.xarray.xbit_4_2.q) v(xh.xmacro.xarray.xbit_4_2.qb) v(xh.xmacro.xarray.xbit_4_3.q) v(xh.xmacro.xarray.xbit_4_3.qb) v(xh.xmacro.xarray.xbit_4_4.q) v(xh.xmacro.xarray.xbit_4_4.qb) v(xh.xmacro.xarray.xbit_4_5.q) v(xh.xmacro.xarray.xbit_4_5.qb) v(xh.xmacro.xarray.xbit_4_6.q) v(xh.xmacro.xarray.xbit_4_6.qb) v(xh.xmacro.xarray.xbit_4_7.q) v(xh.xmacro.xarray.xbit_4_7.qb)
-save v(xh.xmacro.xarray.xbit_4_8.q) v(xh.xmacro.xarray.xbit_4_8.qb) v(xh.xmacro.xarray.xbit_4_9.q) v(xh.xmacro.xarray.xbit_4_9.qb) v(xh.xmacro.xarray.xbit_4_10.q) v(xh.xmacro.xarray.xbit_4_10.qb) v(xh.xmacro.xarray.xbit_4_11.q) v(xh.xmacro.xarray.xbit_4_11.qb) v(xh.xmacro.xarray.xbit_4_12.q) v(xh.xmacro.xarray.xbit_4_12.qb) v(xh.xmacro.xarray.xbit_4_13.q) v(xh.xmacro.xarray.xbit_4_13.qb) v(xh.xmacro.xarray.xbit_4_14.q) v(xh.xmacro.xarray.xbit_4_14.qb) v(xh.xmacro.xarray.xbit_4_15.q) v(xh.xmacro.xarray.xbit_4_15.qb)
-save v(xh.xmacro.xarray.xbit_5_0.q) v(xh.xmacro.xarray.xbit_5_0.qb) v(xh.xmacro.xarray.xbit_5_1.q) v(xh.xmacro.xarray.xbit_5_1.qb) v(xh.xmacro.xarray.xbit_5_2.q) v(xh.xmacro.xarray.xbit_5_2.qb) v(xh.xmacro.xarray.xbit_5_3.q) v(xh.xmacro.xarray.xbit_5_3.qb) v(xh.xmacro.xarray.xbit_5_4.q) v(xh.xmacro.xarray.xbit_5_4.qb) v(xh.xmacro.xarray.xbit_5_5.q) v(xh.xmacro.xarray.xbit_5_5.qb) v(xh.xmacro.xarray.xbit_5_6.q) v(xh.xmacro.xarray.xbit_5_6.qb) v(xh.xmacro.xarray.xbit_5_7.q) v(xh.xmacro.xarray.xbit_5_7.qb)
-save v(xh.xmacro.xarray.xbit_5_8.q) v(xh.xmacro.xarray.xbit_5_8.qb) v(xh.xmacro.xarray.xbit_5_9.q) v(xh.xmacro.xarray.xbit_5_9.qb) v(xh.xmacro.xarray.xbit_5_10.q) v(xh.xmacro.xarray.xbit_5_10.qb) v(xh.xmacro.xarray.xbit_5_11.q) v(xh.xmacro.xarray.xbit_5_11.qb) v(xh.xmacro.xarray.xbit_5_12.q) v(xh.xmacro.xarray.xbit_5_12.qb) v(xh.xmacro.xarray.xbit_5_13.q) v(xh.xmacro.xarray.xbit_5_13.qb) v(xh.xmacro.xarray.xbit_5_14.q) v(xh.xmacro.xarray.xbit_5_14.qb) v(xh.xmacro.xarray.xbit_5_15.q) v(xh.xmacro.xarray.xbit_5_15.qb)
-save v(xh.xmacro.xarray.xbit_6_0.q) v(xh.xmacro.xarray.xbit_6_0.qb) v(xh.xmacro.xarray.xbit_6_1.q) v(xh.xmacro.xarray.xbit_6_1.qb) v(xh.xmacro.xarray.xbit_6_2.q) v(xh.xmacro.xarray.xbit_6_2.qb) v(xh.xmacro.xarray.xbit_6_3.q) v(xh.xmacro.xarray.xbit_6_3.qb) v(xh.xmacro.xarray.xbit_6_4.q) v(xh.xmacro.xarray.xbit_6_4.qb) v(xh.xmacro.xarray.xbit_6_5.q) v(xh.xmacro.xarray.xbit_6_5.qb) v(xh.xmacro.xarray.xbit_6_6.q) v(xh.xmacro.xarray.xbit_6_6.qb) v(xh.xmacro.xarray.xbit_6_7.q) v(xh.xmacro.xarray.xbit_6_7.qb)
-save v(xh.xmacro.xarray.xbit_6_8.q) v(xh.xmacro.xarray.xbit_6_8.qb) v(xh.xmacro.xarray.xbit_6_9.q) v(xh.xmacro.xarray.xbit_6_9.qb) v(xh.xmacro.xarray.xbit_6_10.q) v(xh.xmacro.xarray.xbit_6_10.qb) v(xh.xmacro.xarray.xbit_6_11.q) v(xh.xmacro.xarray.xbit_6_11.qb) v(xh.xmacro.xarray.xbit_6_12.q) v(xh.xmacro.xarray.xbit_6_12.qb) v(xh.xmacro.xarray.xbit_6_13.q) v(xh.xmacro.xarray.xbit_6_13.qb) v(xh.xmacro.xarray.xbit_6_14.q) v(xh.xmacro.xarray.xbit_6_14.qb) v(xh.xmacro.xarray.xbit_6_15.q) v(xh.xmacro.xarray.xbit_6_15.qb)
-save v(xh.xmacro.xarray.xbit_7_0.q) v(xh.xmacro.xarray.xbit_7_0.qb) v(xh.xmacro.xarray.xbit_7_1.q) v(xh.xmacro.xarray.xbit_7_1.qb) v(xh.xmacro.xarray.xbit_7_2.q) v(xh.xmacro.xarray.xbit_7_2.qb) v(xh.xmacro.xarray.xbit_7_3.q) v(xh.xmacro.xarray.xbit_7_3.qb) v(xh.xmacro.xarray.xbit_7_4.q) v(xh.xmacro.xarray.xbit_7_4.qb) v(xh.xmacro.xarray.xbit_7_5.q) v(xh.xmacro.xarray.xbit_7_5.qb) v(xh.xmacro.xarray.xbit_7_6.q) v(xh.xmacro.xarray.xbit_7_6.qb) v(xh.xmacro.xarray.xbit_7_7.q) v(xh.xmacro.xarray.xbit_7_7.qb)
-save v(xh.xmacro.xarray.xbit_7_8.q) v(xh.xmacro.xarray.xbit_7_8.qb) v(xh.xmacro.xarray.xbit_7_9.q) v(xh.xmacro.xarray.xbit_7_9.qb) v(xh.xmacro.xarray.xbit_7_10.q) v(xh.xmacro.xarray.xbit_7_10.qb) v(xh.xmacro.xarray.xbit_7_11.q) v(xh.xmacro.xarray.xbit_7_11.qb) v(xh.xmacro.xarray.xbit_7_12.q) v(xh.xmacro.xarray.xbit_7_12.qb) v(xh.xmacro.xarray.xbit_7_13.q) v(xh.xmacro.xarray.xbit_7_13.qb) v(xh.xmacro.xarray.xbit_7_14.q) v(xh.xmacro.xarray.xbit_7_14.qb) v(xh.xmacro.xarray.xbit_7_15.q) v(xh.xmacro.xarray.xbit_7_15.qb)
-save v(xh.xmacro.xarray.xbit_8_0.q) v(xh.xmacro.xarray.xbit_8_0.qb) v(xh.xmacro.xarray.xbit_8_1.q) v(xh.xmacro.xarray.xbit_8_1.qb) v(xh.xmacro.xarray.xbit_8_2.q) v(xh.xmacro.xarray.xbit_8_2.qb) v(xh.xmacro.xarray.xbit_8_3.q) v(xh.xmacro.xarray.xbit_8_3.qb) v(xh.xmacro.xarray.xbit_8_4.q) v(xh.xmacro.xarray.xbit_8_4.qb) v(xh.xmacro.xarray.xbit_8_5.q) v(xh.xmacro.xarray.xbit_8_5.qb) v(xh.xmacro.xarray.xbit_8_6.q) v(xh.xmacro.xarray.xbit_8_6.qb) v(xh.xmacro.xarray.xbit_8_7.q) v(xh.xmacro.xarray.xbit_8_7.qb)
-save v(xh.xmacro.xarray.xbit_8_8.q) v(xh.xmacro.xarray.xbit_8_8.qb) v(xh.xmacro.xarray.xbit_8_9.q) v(xh.xmacro.xarray.xbit_8_9.qb) v(xh.xmacro.xarray.xbit_8_10.q) v(xh.xmacro.xarray.xbit_8_10.qb) v(xh.xmacro.xarray.xbit_8_11.q) v(xh.xmacro.xarray.xbit_8_11.qb) v(xh.xmacro.xarray.xbit_8_12.q) v(xh.xmacro.xarray.xbit_8_12.qb) v(xh.xmacro.xarray.xbit_8_13.q) v(xh.xmacro.xarray.xbit_8_13.qb) v(xh.xmacro.xarray.xbit_8_14.q) v(xh.xmacro.xarray.xbit_8_14.qb) v(xh.xmacro.xarray.xbit_8_15.q) v(xh.xmacro.xarray.xbit_8_15.qb)
-save v(xh.xmacro.xarray.xbit_9_0.q) v(xh.xmacro.xarray.xbit_9_0.qb) v(xh.xmacro.xarray.xbit_9_1.q) v(xh.xmacro.xarray.xbit_9_1.qb) v(xh.xmacro.xarray.xbit_9_2.q) v(xh.xmacro.xarray.xbit_9_2.qb) v(xh.xmacro.xarray.xbit_9_3.q) v(xh.xmacro.xarray.xbit_9_3.qb) v(xh.xmacro.xarray.xbit_9_4.q) v(xh.xmacro.xarray.xbit_9_4.qb) v(xh.xmacro.xarray.xbit_9_5.q) v(xh.xmacro.xarray.xbit_9_5.qb) v(xh.xmacro.xarray.xbit_9_6.q) v(xh.xmacro.xarray.xbit_9_6.qb) v(xh.xmacro.xarray.xbit_9_7.q) v(xh.xmacro.xarray.xbit_9_7.qb)
-save v(xh.xmacro.xarray.xbit_9_8.q) v(xh.xmacro.xarray.xbit_9_8.qb) v(xh.xmacro.xarray.xbit_9_9.q) v(xh.xmacro.xarray.xbit_9_9.qb) v(xh.xmacro.xarray.xbit_9_10.q) v(xh.xmacro.xarray.xbit_9_10.qb) v(xh.xmacro.xarray.xbit_9_11.q) v(xh.xmacro.xarray.xbit_9_11.qb) v(xh.xmacro.xarray.xbit_9_12.q) v(xh.xmacro.xarray.xbit_9_12.qb) v(xh.xmacro.xarray.xbit_9_13.q) v(xh.xmacro.xarray.xbit_9_13.qb) v(xh.xmacro.xarray.xbit_9_14.q) v(xh.xmacro.xarray.xbit_9_14.qb) v(xh.xmacro.xarray.xbit_9_15.q) v(xh.xmacro.xarray.xbit_9_15.qb)
-save v(xh.xmacro.xarray.xbit_10_0.q) v(xh.xmacro.xarray.xbit_10_0.qb) v(xh.xmacro.xarray.xbit_10_1.q) v(xh.xmacro.xarray.xbit_10_1.qb) v(xh.xmacro.xarray.xbit_10_2.q) v(xh.xmacro.xarray.xbit_10_2.qb) v(xh.xmacro.xarray.xbit_10_3.q) v(xh.xmacro.xarray.xbit_10_3.qb) v(xh.xmacro.xarray.xbit_10_4.q) v(xh.xmacro.xarray.xbit_10_4.qb) v(xh.xmacro.xarray.xbit_10_5.q) v(xh.xmacro.xarray.xbit_10_5.qb) v(xh.xmacro.xarray.xbit_10_6.q) v(xh.xmacro.xarray.xbit_10_6.qb) v(xh.xmacro.xarray.xbit_10_7.q) v(xh.xmacro.xarray.xbit_10_7.qb)
-save v(xh.xmacro.xarray.xbit_10_8.q) v(xh.xmacro.xarray.xbit_10_8.qb) v(xh.xmacro.xarray.xbit_10_9.q) v(xh.xmacro.xarray.xbit_10_9.qb) v(xh.xmacro.xarray.xbit_10_10.q) v(xh.xmacro.xarray.xbit_10_10.qb) v(xh.xmacro.xarray.xbit_10_11.q) v(xh.xmacro.xarray.xbit_10_11.qb) v(xh.xmacro.xarray.xbit_10_12.q) v(xh.xmacro.xarray.xbit_10_12.qb) v(xh.xmacro.xarray.xbit_10_13.q) v(xh.xmacro.xarray.xbit_10_13.qb) v(xh.xmacro.xarray.xbit_10_14.q) v(xh.xmacro.xarray.xbit_10_14.qb) v(xh.xmacro.xarray.xbit_10_15.q) v(xh.xmacro.xarray.xbit_10_15.qb)
-save v(xh.xmacro.xarray.xbit_11_0.q) v(xh.xmacro.xarray.xbit_11_0.qb) v(xh.xmacro.xarray.xbit_11_1.q) v(xh.xmacro.xarray.xbit_11_1.qb) v(xh.xmacro.xarray.xbit_11_2.q) v(xh.xmacro.xarray.xbit_11_2.qb) v(xh.xmacro.xarray.xbit_11_3.q) v(xh.xmacro.xarray.xbit_11_3.qb) v(xh.xmacro.xarray.xbit_11_4.q) v(xh.xmacro.xarray.xbit_11_4.qb) v(xh.xmacro.xarray.xbit_11_5.q) v(xh.xmacro.xarray.xbit_11_5.qb) v(xh.xmacro.xarray.xbit_11_6.q) v(xh.xmacro.xarray.xbit_11_6.qb) v(xh.xmacro.xarray.xbit_11_7.q) v(xh.xmacro.xarray.xbit_11_7.qb)
-save v(xh.xmacro.xarray.xbit_11_8.q) v(xh.xmacro.xarray.xbit_11_8.qb) v(xh.xmacro.xarray.xbit_11_9.q) v(xh.xmacro.xarray.xbit_11_9.qb) v(xh.xmacro.xarray.xbit_11_10.q) v(xh.xmacro.xarray.xbit_11_10.qb) v(xh.xmacro.xarray.xbit_11_11.q) v(xh.xmacro.xarray.xbit_11_11.qb) v(xh.xmacro.xarray.xbit_11_12.q) v(xh.xmacro.xarray.xbit_11_12.qb) v(xh.xmacro.xarray.xbit_11_13.q) v(xh.xmacro.xarray.xbit_11_13.qb) v(xh.xmacro.xarray.xbit_11_14.q) v(xh.xmacro.xarray.xbit_11_14.qb) v(xh.xmacro.xarray.xbit_11_15.q) v(xh.xmacro.xarray.xbit_11_15.qb)
-save v(xh.xmacro.xarray.xbit_12_0.q) v(xh.xmacro.xarray.xbit_12_0.qb) v(xh.xmacro.xarray.xbit_12_1.q) v(xh.xmacro.xarray.xbit_12_1.qb) v(xh.xmacro.xarray.xbit_12_2.q) v(xh.xmacro.xarray.xbit_12_2.qb) v(xh.xmacro.xarray.xbit_12_3.q) v(xh.xmacro.xarray.xbit_12_3.qb) v(xh.xmacro.xarray.xbit_12_4.q) v(xh.xmacro.xarray.xbit_12_4.qb) v(xh.xmacro.xarray.xbit_12_5.q) v(xh.xmacro.xarray.xbit_12_5.qb) v(xh.xmacro.xarray.xbit_12_6.q) v(xh.xmacro.xarray.xbit_12_6.qb) v(xh.xmacro.xarray.xbit_12_7.q) v(xh.xmacro.xarray.xbit_12_7.qb)
-save v(xh.xmacro.xarray.xbit_12_8.q) v(xh.xmacro.xarray.xbit_12_8.qb) v(xh.xmacro.xarray.xbit_12_9.q) v(xh.xmacro.xarray.xbit_12_9.qb) v(xh.xmacro.xarray.xbit_12_10.q) v(xh.xmacro.xarray.xbit_12_10.qb) v(xh.xmacro.xarray.xbit_12_11.q) v(xh.xmacro.xarray.xbit_12_11.qb) v(xh.xmacro.xarray.xbit_12_12.q) v(xh.xmacro.xarray.xbit_12_12.qb) v(xh.xmacro.xarray.xbit_12_13.q) v(xh.xmacro.xarray.xbit_12_13.qb) v(xh.xmacro.xarray.xbit_12_14.q) v(xh.xmacro.xarray.xbit_12_14.qb) v(xh.xmacro.xarray.xbit_12_15.q) v(xh.xmacro.xarray.xbit_12_15.qb)
-save v(xh.xmacro.xarray.xbit_13_0.q) v(xh.xmacro.xarray.xbit_13_0.qb) v(xh.xmacro.xarray.xbit_13_1.q) v(xh.xmacro.xarray.xbit_13_1.qb) v(xh.xmacro.xarray.xbit_13_2.q) v(xh.xmacro.xarray.xbit_13_2.qb) v(xh.xmacro.xarray.xbit_13_3.q) v(xh.xmacro.xarray.xbit_13_3.qb) v(xh.xmacro.xarray.xbit_13_4.q) v(xh.xmacro.xarray.xbit_13_4.qb) v(xh.xmacro.xarray.xbit_13_5.q) v(xh.xmacro.xarray.xbit_13_5.qb) v(xh.xmacro.xarray.xbit_13_6.q) v(xh.xmacro.xarray.xbit_13_6.qb) v(xh.xmacro.xarray.xbit_13_7.q) v(xh.xmacro.xarray.xbit_13_7.qb)
-save v(xh.xmacro.xarray.xbit_13_8.q) v(xh.xmacro.xarray.xbit_13_8.qb) v(xh.xmacro.xarray.xbit_13_9.q) v(xh.xmacro.xarray.xbit_13_9.qb) v(xh.xmacro.xarray.xbit_13_10.q) v(xh.xmacro.xarray.xbit_13_10.qb) v(xh.xmacro.xarray.xbit_13_11.q) v(xh.xmacro.xarray.xbit_13_11.qb) v(xh.xmacro.xarray.xbit_13_12.q) v(xh.xmacro.xarray.xbit_13_12.qb) v(xh.xmacro.xarray.xbit_13_13.q) v(xh.xmacro.xarray.xbit_13_13.qb) v(xh.xmacro.xarray.xbit_13_14.q) v(xh.xmacro.xarray.xbit_13_14.qb) v(xh.xmacro.xarray.xbit_13_15.q) v(xh.xmacro.xarray.xbit_13_15.qb)
-save v(xh.xmacro.xarray.xbit_14_0.q) v(xh.xmacro.xarray.xbit_14_0.qb) v(xh.xmacro.xarray.xbit_14_1.q) v(xh.xmacro.xarray.xbit_14_1.qb) v(xh.xmacro.xarray.xbit_14_2.q) v(xh.xmacro.xarray.xbit_14_2.qb) v(xh.xmacro.xarray.xbit_14_3.q) v(xh.xmacro.xarray.xbit_14_3.qb) v(xh.xmacro.xarray.xbit_14_4.q) v(xh.xmacro.xarray.xbit_14_4.qb) v(xh.xmacro.xarray.xbit_14_5.q) v(xh.xmacro.xarray.xbit_14_5.qb) v(xh.xmacro.xarray.xbit_14_6.q) v(xh.xmacro.xarray.xbit_14_6.qb) v(xh.xmacro.xarray.xbit_14_7.q) v(xh.xmacro.xarray.xbit_14_7.qb)
-save v(xh.xmacro.xarray.xbit_14_8.q) v(xh.xmacro.xarray.xbit_14_8.qb) v(xh.xmacro.xarray.xbit_14_9.q) v(xh.xmacro.xarray.xbit_14_9.qb) v(xh.xmacro.xarray.xbit_14_10.q) v(xh.xmacro.xarray.xbit_14_10.qb) v(xh.xmacro.xarray.xbit_14_11.q) v(xh.xmacro.xarray.xbit_14_11.qb) v(xh.xmacro.xarray.xbit_14_12.q) v(xh.xmacro.xarray.xbit_14_12.qb) v(xh.xmacro.xarray.xbit_14_13.q) v(xh.xmacro.xarray.xbit_14_13.qb) v(xh.xmacro.xarray.xbit_14_14.q) v(xh.xmacro.xarray.xbit_14_14.qb) v(xh.xmacro.xarray.xbit_14_15.q) v(xh.xmacro.xarray.xbit_14_15.qb)
-save v(xh.xmacro.xarray.xbit_15_0.q) v(xh.xmacro.xarray.xbit_15_0.qb) v(xh.xmacro.xarray.xbit_15_1.q) v(xh.xmacro.xarray.xbit_15_1.qb) v(xh.xmacro.xarray.xbit_15_2.q) v(xh.xmacro.xarray.xbit_15_2.qb) v(xh.xmacro.xarray.xbit_15_3.q) v(xh.xmacro.xarray.xbit_15_3.qb) v(xh.xmacro.xarray.xbit_15_4.q) v(xh.xmacro.xarray.xbit_15_4.qb) v(xh.xmacro.xarray.xbit_15_5.q) v(xh.xmacro.xarray.xbit_15_5.qb) v(xh.xmacro.xarray.xbit_15_6.q) v(xh.xmacro.xarray.xbit_15_6.qb) v(xh.xmacro.xarray.xbit_15_7.q) v(xh.xmacro.xarray.xbit_15_7.qb)
-save v(xh.xmacro.xarray.xbit_15_8.q) v(xh.xmacro.xarray.xbit_15_8.qb) v(xh.xmacro.xarray.xbit_15_9.q) v(xh.xmacro.xarray.xbit_15_9.qb) v(xh.xmacro.xarray.xbit_15_10.q) v(xh.xmacro.xarray.xbit_15_10.qb) v(xh.xmacro.xarray.xbit_15_11.q) v(xh.xmacro.xarray.xbit_15_11.qb) v(xh.xmacro.xarray.xbit_15_12.q) v(xh.xmacro.xarray.xbit_15_12.qb) v(xh.xmacro.xarray.xbit_15_13.q) v(xh.xmacro.xarray.xbit_15_13.qb) v(xh.xmacro.xarray.xbit_15_14.q) v(xh.xmacro.xarray.xbit_15_14.qb) v(xh.xmacro.xarray.xbit_15_15.q) v(xh.xmacro.xarray.xbit_15_15.qb)
+save v(xh.xmacro.xarray.xbit_0_0_q) v(xh.xmacro.xarray.xbit_0_0_qb) v(xh.xmacro.xarray.xbit_0_1_q) v(xh.xmacro.xarray.xbit_0_1_qb) v(xh.xmacro.xarray.xbit_0_2_q) v(xh.xmacro.xarray.xbit_0_2_qb) v(xh.xmacro.xarray.xbit_0_3_q) v(xh.xmacro.xarray.xbit_0_3_qb) v(xh.xmacro.xarray.xbit_0_4_q) v(xh.xmacro.xarray.xbit_0_4_qb) v(xh.xmacro.xarray.xbit_0_5_q) v(xh.xmacro.xarray.xbit_0_5_qb) v(xh.xmacro.xarray.xbit_0_6_q) v(xh.xmacro.xarray.xbit_0_6_qb) v(xh.xmacro.xarray.xbit_0_7_q) v(xh.xmacro.xarray.xbit_0_7_qb)
+save v(xh.xmacro.xarray.xbit_0_8_q) v(xh.xmacro.xarray.xbit_0_8_qb) v(xh.xmacro.xarray.xbit_0_9_q) v(xh.xmacro.xarray.xbit_0_9_qb) v(xh.xmacro.xarray.xbit_0_10_q) v(xh.xmacro.xarray.xbit_0_10_qb) v(xh.xmacro.xarray.xbit_0_11_q) v(xh.xmacro.xarray.xbit_0_11_qb) v(xh.xmacro.xarray.xbit_0_12_q) v(xh.xmacro.xarray.xbit_0_12_qb) v(xh.xmacro.xarray.xbit_0_13_q) v(xh.xmacro.xarray.xbit_0_13_qb) v(xh.xmacro.xarray.xbit_0_14_q) v(xh.xmacro.xarray.xbit_0_14_qb) v(xh.xmacro.xarray.xbit_0_15_q) v(xh.xmacro.xarray.xbit_0_15_qb)
+save v(xh.xmacro.xarray.xbit_1_0_q) v(xh.xmacro.xarray.xbit_1_0_qb) v(xh.xmacro.xarray.xbit_1_1_q) v(xh.xmacro.xarray.xbit_1_1_qb) v(xh.xmacro.xarray.xbit_1_2_q) v(xh.xmacro.xarray.xbit_1_2_qb) v(xh.xmacro.xarray.xbit_1_3_q) v(xh.xmacro.xarray.xbit_1_3_qb) v(xh.xmacro.xarray.xbit_1_4_q) v(xh.xmacro.xarray.xbit_1_4_qb) v(xh.xmacro.xarray.xbit_1_5_q) v(xh.xmacro.xarray.xbit_1_5_qb) v(xh.xmacro.xarray.xbit_1_6_q) v(xh.xmacro.xarray.xbit_1_6_qb) v(xh.xmacro.xarray.xbit_1_7_q) v(xh.xmacro.xarray.xbit_1_7_qb)
+save v(xh.xmacro.xarray.xbit_1_8_q) v(xh.xmacro.xarray.xbit_1_8_qb) v(xh.xmacro.xarray.xbit_1_9_q) v(xh.xmacro.xarray.xbit_1_9_qb) v(xh.xmacro.xarray.xbit_1_10_q) v(xh.xmacro.xarray.xbit_1_10_qb) v(xh.xmacro.xarray.xbit_1_11_q) v(xh.xmacro.xarray.xbit_1_11_qb) v(xh.xmacro.xarray.xbit_1_12_q) v(xh.xmacro.xarray.xbit_1_12_qb) v(xh.xmacro.xarray.xbit_1_13_q) v(xh.xmacro.xarray.xbit_1_13_qb) v(xh.xmacro.xarray.xbit_1_14_q) v(xh.xmacro.xarray.xbit_1_14_qb) v(xh.xmacro.xarray.xbit_1_15_q) v(xh.xmacro.xarray.xbit_1_15_qb)
+save v(xh.xmacro.xarray.xbit_2_0_q) v(xh.xmacro.xarray.xbit_2_0_qb) v(xh.xmacro.xarray.xbit_2_1_q) v(xh.xmacro.xarray.xbit_2_1_qb) v(xh.xmacro.xarray.xbit_2_2_q) v(xh.xmacro.xarray.xbit_2_2_qb) v(xh.xmacro.xarray.xbit_2_3_q) v(xh.xmacro.xarray.xbit_2_3_qb) v(xh.xmacro.xarray.xbit_2_4_q) v(xh.xmacro.xarray.xbit_2_4_qb) v(xh.xmacro.xarray.xbit_2_5_q) v(xh.xmacro.xarray.xbit_2_5_qb) v(xh.xmacro.xarray.xbit_2_6_q) v(xh.xmacro.xarray.xbit_2_6_qb) v(xh.xmacro.xarray.xbit_2_7_q) v(xh.xmacro.xarray.xbit_2_7_qb)
+save v(xh.xmacro.xarray.xbit_2_8_q) v(xh.xmacro.xarray.xbit_2_8_qb) v(xh.xmacro.xarray.xbit_2_9_q) v(xh.xmacro.xarray.xbit_2_9_qb) v(xh.xmacro.xarray.xbit_2_10_q) v(xh.xmacro.xarray.xbit_2_10_qb) v(xh.xmacro.xarray.xbit_2_11_q) v(xh.xmacro.xarray.xbit_2_11_qb) v(xh.xmacro.xarray.xbit_2_12_q) v(xh.xmacro.xarray.xbit_2_12_qb) v(xh.xmacro.xarray.xbit_2_13_q) v(xh.xmacro.xarray.xbit_2_13_qb) v(xh.xmacro.xarray.xbit_2_14_q) v(xh.xmacro.xarray.xbit_2_14_qb) v(xh.xmacro.xarray.xbit_2_15_q) v(xh.xmacro.xarray.xbit_2_15_qb)
+save v(xh.xmacro.xarray.xbit_3_0_q) v(xh.xmacro.xarray.xbit_3_0_qb) v(xh.xmacro.xarray.xbit_3_1_q) v(xh.xmacro.xarray.xbit_3_1_qb) v(xh.xmacro.xarray.xbit_3_2_q) v(xh.xmacro.xarray.xbit_3_2_qb) v(xh.xmacro.xarray.xbit_3_3_q) v(xh.xmacro.xarray.xbit_3_3_qb) v(xh.xmacro.xarray.xbit_3_4_q) v(xh.xmacro.xarray.xbit_3_4_qb) v(xh.xmacro.xarray.xbit_3_5_q) v(xh.xmacro.xarray.xbit_3_5_qb) v(xh.xmacro.xarray.xbit_3_6_q) v(xh.xmacro.xarray.xbit_3_6_qb) v(xh.xmacro.xarray.xbit_3_7_q) v(xh.xmacro.xarray.xbit_3_7_qb)
+save v(xh.xmacro.xarray.xbit_3_8_q) v(xh.xmacro.xarray.xbit_3_8_qb) v(xh.xmacro.xarray.xbit_3_9_q) v(xh.xmacro.xarray.xbit_3_9_qb) v(xh.xmacro.xarray.xbit_3_10_q) v(xh.xmacro.xarray.xbit_3_10_qb) v(xh.xmacro.xarray.xbit_3_11_q) v(xh.xmacro.xarray.xbit_3_11_qb) v(xh.xmacro.xarray.xbit_3_12_q) v(xh.xmacro.xarray.xbit_3_12_qb) v(xh.xmacro.xarray.xbit_3_13_q) v(xh.xmacro.xarray.xbit_3_13_qb) v(xh.xmacro.xarray.xbit_3_14_q) v(xh.xmacro.xarray.xbit_3_14_qb) v(xh.xmacro.xarray.xbit_3_15_q) v(xh.xmacro.xarray.xbit_3_15_qb)
+save v(xh.xmacro.xarray.xbit_4_0_q) v(xh.xmacro.xarray.xbit_4_0_qb) v(xh.xmacro.xarray.xbit_4_1_q) v(xh.xmacro.xarray.xbit_4_1_qb) v(xh.xmacro.xarray.xbit_4_2_q) v(xh.xmacro.xarray.xbit_4_2_qb) v(xh.xmacro.xarray.xbit_4_3_q) v(xh.xmacro.xarray.xbit_4_3_qb) v(xh.xmacro.xarray.xbit_4_4_q) v(xh.xmacro.xarray.xbit_4_4_qb) v(xh.xmacro.xarray.xbit_4_5_q) v(xh.xmacro.xarray.xbit_4_5_qb) v(xh.xmacro.xarray.xbit_4_6_q) v(xh.xmacro.xarray.xbit_4_6_qb) v(xh.xmacro.xarray.xbit_4_7_q) v(xh.xmacro.xarray.xbit_4_7_qb)
+save v(xh.xmacro.xarray.xbit_4_8_q) v(xh.xmacro.xarray.xbit_4_8_qb) v(xh.xmacro.xarray.xbit_4_9_q) v(xh.xmacro.xarray.xbit_4_9_qb) v(xh.xmacro.xarray.xbit_4_10_q) v(xh.xmacro.xarray.xbit_4_10_qb) v(xh.xmacro.xarray.xbit_4_11_q) v(xh.xmacro.xarray.xbit_4_11_qb) v(xh.xmacro.xarray.xbit_4_12_q) v(xh.xmacro.xarray.xbit_4_12_qb) v(xh.xmacro.xarray.xbit_4_13_q) v(xh.xmacro.xarray.xbit_4_13_qb) v(xh.xmacro.xarray.xbit_4_14_q) v(xh.xmacro.xarray.xbit_4_14_qb) v(xh.xmacro.xarray.xbit_4_15_q) v(xh.xmacro.xarray.xbit_4_15_qb)
+save v(xh.xmacro.xarray.xbit_5_0_q) v(xh.xmacro.xarray.xbit_5_0_qb) v(xh.xmacro.xarray.xbit_5_1_q) v(xh.xmacro.xarray.xbit_5_1_qb) v(xh.xmacro.xarray.xbit_5_2_q) v(xh.xmacro.xarray.xbit_5_2_qb) v(xh.xmacro.xarray.xbit_5_3_q) v(xh.xmacro.xarray.xbit_5_3_qb) v(xh.xmacro.xarray.xbit_5_4_q) v(xh.xmacro.xarray.xbit_5_4_qb) v(xh.xmacro.xarray.xbit_5_5_q) v(xh.xmacro.xarray.xbit_5_5_qb) v(xh.xmacro.xarray.xbit_5_6_q) v(xh.xmacro.xarray.xbit_5_6_qb) v(xh.xmacro.xarray.xbit_5_7_q) v(xh.xmacro.xarray.xbit_5_7_qb)
+save v(xh.xmacro.xarray.xbit_5_8_q) v(xh.xmacro.xarray.xbit_5_8_qb) v(xh.xmacro.xarray.xbit_5_9_q) v(xh.xmacro.xarray.xbit_5_9_qb) v(xh.xmacro.xarray.xbit_5_10_q) v(xh.xmacro.xarray.xbit_5_10_qb) v(xh.xmacro.xarray.xbit_5_11_q) v(xh.xmacro.xarray.xbit_5_11_qb) v(xh.xmacro.xarray.xbit_5_12_q) v(xh.xmacro.xarray.xbit_5_12_qb) v(xh.xmacro.xarray.xbit_5_13_q) v(xh.xmacro.xarray.xbit_5_13_qb) v(xh.xmacro.xarray.xbit_5_14_q) v(xh.xmacro.xarray.xbit_5_14_qb) v(xh.xmacro.xarray.xbit_5_15_q) v(xh.xmacro.xarray.xbit_5_15_qb)
+save v(xh.xmacro.xarray.xbit_6_0_q) v(xh.xmacro.xarray.xbit_6_0_qb) v(xh.xmacro.xarray.xbit_6_1_q) v(xh.xmacro.xarray.xbit_6_1_qb) v(xh.xmacro.xarray.xbit_6_2_q) v(xh.xmacro.xarray.xbit_6_2_qb) v(xh.xmacro.xarray.xbit_6_3_q) v(xh.xmacro.xarray.xbit_6_3_qb) v(xh.xmacro.xarray.xbit_6_4_q) v(xh.xmacro.xarray.xbit_6_4_qb) v(xh.xmacro.xarray.xbit_6_5_q) v(xh.xmacro.xarray.xbit_6_5_qb) v(xh.xmacro.xarray.xbit_6_6_q) v(xh.xmacro.xarray.xbit_6_6_qb) v(xh.xmacro.xarray.xbit_6_7_q) v(xh.xmacro.xarray.xbit_6_7_qb)
+save v(xh.xmacro.xarray.xbit_6_8_q) v(xh.xmacro.xarray.xbit_6_8_qb) v(xh.xmacro.xarray.xbit_6_9_q) v(xh.xmacro.xarray.xbit_6_9_qb) v(xh.xmacro.xarray.xbit_6_10_q) v(xh.xmacro.xarray.xbit_6_10_qb) v(xh.xmacro.xarray.xbit_6_11_q) v(xh.xmacro.xarray.xbit_6_11_qb) v(xh.xmacro.xarray.xbit_6_12_q) v(xh.xmacro.xarray.xbit_6_12_qb) v(xh.xmacro.xarray.xbit_6_13_q) v(xh.xmacro.xarray.xbit_6_13_qb) v(xh.xmacro.xarray.xbit_6_14_q) v(xh.xmacro.xarray.xbit_6_14_qb) v(xh.xmacro.xarray.xbit_6_15_q) v(xh.xmacro.xarray.xbit_6_15_qb)
+save v(xh.xmacro.xarray.xbit_7_0_q) v(xh.xmacro.xarray.xbit_7_0_qb) v(xh.xmacro.xarray.xbit_7_1_q) v(xh.xmacro.xarray.xbit_7_1_qb) v(xh.xmacro.xarray.xbit_7_2_q) v(xh.xmacro.xarray.xbit_7_2_qb) v(xh.xmacro.xarray.xbit_7_3_q) v(xh.xmacro.xarray.xbit_7_3_qb) v(xh.xmacro.xarray.xbit_7_4_q) v(xh.xmacro.xarray.xbit_7_4_qb) v(xh.xmacro.xarray.xbit_7_5_q) v(xh.xmacro.xarray.xbit_7_5_qb) v(xh.xmacro.xarray.xbit_7_6_q) v(xh.xmacro.xarray.xbit_7_6_qb) v(xh.xmacro.xarray.xbit_7_7_q) v(xh.xmacro.xarray.xbit_7_7_qb)
+save v(xh.xmacro.xarray.xbit_7_8_q) v(xh.xmacro.xarray.xbit_7_8_qb) v(xh.xmacro.xarray.xbit_7_9_q) v(xh.xmacro.xarray.xbit_7_9_qb) v(xh.xmacro.xarray.xbit_7_10_q) v(xh.xmacro.xarray.xbit_7_10_qb) v(xh.xmacro.xarray.xbit_7_11_q) v(xh.xmacro.xarray.xbit_7_11_qb) v(xh.xmacro.xarray.xbit_7_12_q) v(xh.xmacro.xarray.xbit_7_12_qb) v(xh.xmacro.xarray.xbit_7_13_q) v(xh.xmacro.xarray.xbit_7_13_qb) v(xh.xmacro.xarray.xbit_7_14_q) v(xh.xmacro.xarray.xbit_7_14_qb) v(xh.xmacro.xarray.xbit_7_15_q) v(xh.xmacro.xarray.xbit_7_15_qb)
+save v(xh.xmacro.xarray.xbit_8_0_q) v(xh.xmacro.xarray.xbit_8_0_qb) v(xh.xmacro.xarray.xbit_8_1_q) v(xh.xmacro.xarray.xbit_8_1_qb) v(xh.xmacro.xarray.xbit_8_2_q) v(xh.xmacro.xarray.xbit_8_2_qb) v(xh.xmacro.xarray.xbit_8_3_q) v(xh.xmacro.xarray.xbit_8_3_qb) v(xh.xmacro.xarray.xbit_8_4_q) v(xh.xmacro.xarray.xbit_8_4_qb) v(xh.xmacro.xarray.xbit_8_5_q) v(xh.xmacro.xarray.xbit_8_5_qb) v(xh.xmacro.xarray.xbit_8_6_q) v(xh.xmacro.xarray.xbit_8_6_qb) v(xh.xmacro.xarray.xbit_8_7_q) v(xh.xmacro.xarray.xbit_8_7_qb)
+save v(xh.xmacro.xarray.xbit_8_8_q) v(xh.xmacro.xarray.xbit_8_8_qb) v(xh.xmacro.xarray.xbit_8_9_q) v(xh.xmacro.xarray.xbit_8_9_qb) v(xh.xmacro.xarray.xbit_8_10_q) v(xh.xmacro.xarray.xbit_8_10_qb) v(xh.xmacro.xarray.xbit_8_11_q) v(xh.xmacro.xarray.xbit_8_11_qb) v(xh.xmacro.xarray.xbit_8_12_q) v(xh.xmacro.xarray.xbit_8_12_qb) v(xh.xmacro.xarray.xbit_8_13_q) v(xh.xmacro.xarray.xbit_8_13_qb) v(xh.xmacro.xarray.xbit_8_14_q) v(xh.xmacro.xarray.xbit_8_14_qb) v(xh.xmacro.xarray.xbit_8_15_q) v(xh.xmacro.xarray.xbit_8_15_qb)
+save v(xh.xmacro.xarray.xbit_9_0_q) v(xh.xmacro.xarray.xbit_9_0_qb) v(xh.xmacro.xarray.xbit_9_1_q) v(xh.xmacro.xarray.xbit_9_1_qb) v(xh.xmacro.xarray.xbit_9_2_q) v(xh.xmacro.xarray.xbit_9_2_qb) v(xh.xmacro.xarray.xbit_9_3_q) v(xh.xmacro.xarray.xbit_9_3_qb) v(xh.xmacro.xarray.xbit_9_4_q) v(xh.xmacro.xarray.xbit_9_4_qb) v(xh.xmacro.xarray.xbit_9_5_q) v(xh.xmacro.xarray.xbit_9_5_qb) v(xh.xmacro.xarray.xbit_9_6_q) v(xh.xmacro.xarray.xbit_9_6_qb) v(xh.xmacro.xarray.xbit_9_7_q) v(xh.xmacro.xarray.xbit_9_7_qb)
+save v(xh.xmacro.xarray.xbit_9_8_q) v(xh.xmacro.xarray.xbit_9_8_qb) v(xh.xmacro.xarray.xbit_9_9_q) v(xh.xmacro.xarray.xbit_9_9_qb) v(xh.xmacro.xarray.xbit_9_10_q) v(xh.xmacro.xarray.xbit_9_10_qb) v(xh.xmacro.xarray.xbit_9_11_q) v(xh.xmacro.xarray.xbit_9_11_qb) v(xh.xmacro.xarray.xbit_9_12_q) v(xh.xmacro.xarray.xbit_9_12_qb) v(xh.xmacro.xarray.xbit_9_13_q) v(xh.xmacro.xarray.xbit_9_13_qb) v(xh.xmacro.xarray.xbit_9_14_q) v(xh.xmacro.xarray.xbit_9_14_qb) v(xh.xmacro.xarray.xbit_9_15_q) v(xh.xmacro.xarray.xbit_9_15_qb)
+save v(xh.xmacro.xarray.xbit_10_0_q) v(xh.xmacro.xarray.xbit_10_0_qb) v(xh.xmacro.xarray.xbit_10_1_q) v(xh.xmacro.xarray.xbit_10_1_qb) v(xh.xmacro.xarray.xbit_10_2_q) v(xh.xmacro.xarray.xbit_10_2_qb) v(xh.xmacro.xarray.xbit_10_3_q) v(xh.xmacro.xarray.xbit_10_3_qb) v(xh.xmacro.xarray.xbit_10_4_q) v(xh.xmacro.xarray.xbit_10_4_qb) v(xh.xmacro.xarray.xbit_10_5_q) v(xh.xmacro.xarray.xbit_10_5_qb) v(xh.xmacro.xarray.xbit_10_6_q) v(xh.xmacro.xarray.xbit_10_6_qb) v(xh.xmacro.xarray.xbit_10_7_q) v(xh.xmacro.xarray.xbit_10_7_qb)
+save v(xh.xmacro.xarray.xbit_10_8_q) v(xh.xmacro.xarray.xbit_10_8_qb) v(xh.xmacro.xarray.xbit_10_9_q) v(xh.xmacro.xarray.xbit_10_9_qb) v(xh.xmacro.xarray.xbit_10_10_q) v(xh.xmacro.xarray.xbit_10_10_qb) v(xh.xmacro.xarray.xbit_10_11_q) v(xh.xmacro.xarray.xbit_10_11_qb) v(xh.xmacro.xarray.xbit_10_12_q) v(xh.xmacro.xarray.xbit_10_12_qb) v(xh.xmacro.xarray.xbit_10_13_q) v(xh.xmacro.xarray.xbit_10_13_qb) v(xh.xmacro.xarray.xbit_10_14_q) v(xh.xmacro.xarray.xbit_10_14_qb) v(xh.xmacro.xarray.xbit_10_15_q) v(xh.xmacro.xarray.xbit_10_15_qb)
+save v(xh.xmacro.xarray.xbit_11_0_q) v(xh.xmacro.xarray.xbit_11_0_qb) v(xh.xmacro.xarray.xbit_11_1_q) v(xh.xmacro.xarray.xbit_11_1_qb) v(xh.xmacro.xarray.xbit_11_2_q) v(xh.xmacro.xarray.xbit_11_2_qb) v(xh.xmacro.xarray.xbit_11_3_q) v(xh.xmacro.xarray.xbit_11_3_qb) v(xh.xmacro.xarray.xbit_11_4_q) v(xh.xmacro.xarray.xbit_11_4_qb) v(xh.xmacro.xarray.xbit_11_5_q) v(xh.xmacro.xarray.xbit_11_5_qb) v(xh.xmacro.xarray.xbit_11_6_q) v(xh.xmacro.xarray.xbit_11_6_qb) v(xh.xmacro.xarray.xbit_11_7_q) v(xh.xmacro.xarray.xbit_11_7_qb)
+save v(xh.xmacro.xarray.xbit_11_8_q) v(xh.xmacro.xarray.xbit_11_8_qb) v(xh.xmacro.xarray.xbit_11_9_q) v(xh.xmacro.xarray.xbit_11_9_qb) v(xh.xmacro.xarray.xbit_11_10_q) v(xh.xmacro.xarray.xbit_11_10_qb) v(xh.xmacro.xarray.xbit_11_11_q) v(xh.xmacro.xarray.xbit_11_11_qb) v(xh.xmacro.xarray.xbit_11_12_q) v(xh.xmacro.xarray.xbit_11_12_qb) v(xh.xmacro.xarray.xbit_11_13_q) v(xh.xmacro.xarray.xbit_11_13_qb) v(xh.xmacro.xarray.xbit_11_14_q) v(xh.xmacro.xarray.xbit_11_14_qb) v(xh.xmacro.xarray.xbit_11_15_q) v(xh.xmacro.xarray.xbit_11_15_qb)
+save v(xh.xmacro.xarray.xbit_12_0_q) v(xh.xmacro.xarray.xbit_12_0_qb) v(xh.xmacro.xarray.xbit_12_1_q) v(xh.xmacro.xarray.xbit_12_1_qb) v(xh.xmacro.xarray.xbit_12_2_q) v(xh.xmacro.xarray.xbit_12_2_qb) v(xh.xmacro.xarray.xbit_12_3_q) v(xh.xmacro.xarray.xbit_12_3_qb) v(xh.xmacro.xarray.xbit_12_4_q) v(xh.xmacro.xarray.xbit_12_4_qb) v(xh.xmacro.xarray.xbit_12_5_q) v(xh.xmacro.xarray.xbit_12_5_qb) v(xh.xmacro.xarray.xbit_12_6_q) v(xh.xmacro.xarray.xbit_12_6_qb) v(xh.xmacro.xarray.xbit_12_7_q) v(xh.xmacro.xarray.xbit_12_7_qb)
+save v(xh.xmacro.xarray.xbit_12_8_q) v(xh.xmacro.xarray.xbit_12_8_qb) v(xh.xmacro.xarray.xbit_12_9_q) v(xh.xmacro.xarray.xbit_12_9_qb) v(xh.xmacro.xarray.xbit_12_10_q) v(xh.xmacro.xarray.xbit_12_10_qb) v(xh.xmacro.xarray.xbit_12_11_q) v(xh.xmacro.xarray.xbit_12_11_qb) v(xh.xmacro.xarray.xbit_12_12_q) v(xh.xmacro.xarray.xbit_12_12_qb) v(xh.xmacro.xarray.xbit_12_13_q) v(xh.xmacro.xarray.xbit_12_13_qb) v(xh.xmacro.xarray.xbit_12_14_q) v(xh.xmacro.xarray.xbit_12_14_qb) v(xh.xmacro.xarray.xbit_12_15_q) v(xh.xmacro.xarray.xbit_12_15_qb)
+save v(xh.xmacro.xarray.xbit_13_0_q) v(xh.xmacro.xarray.xbit_13_0_qb) v(xh.xmacro.xarray.xbit_13_1_q) v(xh.xmacro.xarray.xbit_13_1_qb) v(xh.xmacro.xarray.xbit_13_2_q) v(xh.xmacro.xarray.xbit_13_2_qb) v(xh.xmacro.xarray.xbit_13_3_q) v(xh.xmacro.xarray.xbit_13_3_qb) v(xh.xmacro.xarray.xbit_13_4_q) v(xh.xmacro.xarray.xbit_13_4_qb) v(xh.xmacro.xarray.xbit_13_5_q) v(xh.xmacro.xarray.xbit_13_5_qb) v(xh.xmacro.xarray.xbit_13_6_q) v(xh.xmacro.xarray.xbit_13_6_qb) v(xh.xmacro.xarray.xbit_13_7_q) v(xh.xmacro.xarray.xbit_13_7_qb)
+save v(xh.xmacro.xarray.xbit_13_8_q) v(xh.xmacro.xarray.xbit_13_8_qb) v(xh.xmacro.xarray.xbit_13_9_q) v(xh.xmacro.xarray.xbit_13_9_qb) v(xh.xmacro.xarray.xbit_13_10_q) v(xh.xmacro.xarray.xbit_13_10_qb) v(xh.xmacro.xarray.xbit_13_11_q) v(xh.xmacro.xarray.xbit_13_11_qb) v(xh.xmacro.xarray.xbit_13_12_q) v(xh.xmacro.xarray.xbit_13_12_qb) v(xh.xmacro.xarray.xbit_13_13_q) v(xh.xmacro.xarray.xbit_13_13_qb) v(xh.xmacro.xarray.xbit_13_14_q) v(xh.xmacro.xarray.xbit_13_14_qb) v(xh.xmacro.xarray.xbit_13_15_q) v(xh.xmacro.xarray.xbit_13_15_qb)
+save v(xh.xmacro.xarray.xbit_14_0_q) v(xh.xmacro.xarray.xbit_14_0_qb) v(xh.xmacro.xarray.xbit_14_1_q) v(xh.xmacro.xarray.xbit_14_1_qb) v(xh.xmacro.xarray.xbit_14_2_q) v(xh.xmacro.xarray.xbit_14_2_qb) v(xh.xmacro.xarray.xbit_14_3_q) v(xh.xmacro.xarray.xbit_14_3_qb) v(xh.xmacro.xarray.xbit_14_4_q) v(xh.xmacro.xarray.xbit_14_4_qb) v(xh.xmacro.xarray.xbit_14_5_q) v(xh.xmacro.xarray.xbit_14_5_qb) v(xh.xmacro.xarray.xbit_14_6_q) v(xh.xmacro.xarray.xbit_14_6_qb) v(xh.xmacro.xarray.xbit_14_7_q) v(xh.xmacro.xarray.xbit_14_7_qb)
+save v(xh.xmacro.xarray.xbit_14_8_q) v(xh.xmacro.xarray.xbit_14_8_qb) v(xh.xmacro.xarray.xbit_14_9_q) v(xh.xmacro.xarray.xbit_14_9_qb) v(xh.xmacro.xarray.xbit_14_10_q) v(xh.xmacro.xarray.xbit_14_10_qb) v(xh.xmacro.xarray.xbit_14_11_q) v(xh.xmacro.xarray.xbit_14_11_qb) v(xh.xmacro.xarray.xbit_14_12_q) v(xh.xmacro.xarray.xbit_14_12_qb) v(xh.xmacro.xarray.xbit_14_13_q) v(xh.xmacro.xarray.xbit_14_13_qb) v(xh.xmacro.xarray.xbit_14_14_q) v(xh.xmacro.xarray.xbit_14_14_qb) v(xh.xmacro.xarray.xbit_14_15_q) v(xh.xmacro.xarray.xbit_14_15_qb)
+save v(xh.xmacro.xarray.xbit_15_0_q) v(xh.xmacro.xarray.xbit_15_0_qb) v(xh.xmacro.xarray.xbit_15_1_q) v(xh.xmacro.xarray.xbit_15_1_qb) v(xh.xmacro.xarray.xbit_15_2_q) v(xh.xmacro.xarray.xbit_15_2_qb) v(xh.xmacro.xarray.xbit_15_3_q) v(xh.xmacro.xarray.xbit_15_3_qb) v(xh.xmacro.xarray.xbit_15_4_q) v(xh.xmacro.xarray.xbit_15_4_qb) v(xh.xmacro.xarray.xbit_15_5_q) v(xh.xmacro.xarray.xbit_15_5_qb) v(xh.xmacro.xarray.xbit_15_6_q) v(xh.xmacro.xarray.xbit_15_6_qb) v(xh.xmacro.xarray.xbit_15_7_q) v(xh.xmacro.xarray.xbit_15_7_qb)
+save v(xh.xmacro.xarray.xbit_15_8_q) v(xh.xmacro.xarray.xbit_15_8_qb) v(xh.xmacro.xarray.xbit_15_9_q) v(xh.xmacro.xarray.xbit_15_9_qb) v(xh.xmacro.xarray.xbit_15_10_q) v(xh.xmacro.xarray.xbit_15_10_qb) v(xh.xmacro.xarray.xbit_15_11_q) v(xh.xmacro.xarray.xbit_15_11_qb) v(xh.xmacro.xarray.xbit_15_12_q) v(xh.xmacro.xarray.xbit_15_12_qb) v(xh.xmacro.xarray.xbit_15_13_q) v(xh.xmacro.xarray.xbit_15_13_qb) v(xh.xmacro.xarray.xbit_15_14_q) v(xh.xmacro.xarray.xbit_15_14_qb) v(xh.xmacro.xarray.xbit_15_15_q) v(xh.xmacro.xarray.xbit_15_15_qb)
 stop when v(rdy) gt 0.8
 tran 1n 1500n 0 0.25n uic
 let last = length(time) - 1
@@ -81,13 +81,14 @@ let thermometer = v(therm)[last] * 1e3
 echo "t_ready_point_ns = $&ready"
 echo "therm_point_mv = $&thermometer"
 echo "" > point.txt
+.include $ROOT/benches/cell_split.inc
 let row = 0
 while row lt 16
   let column = 0
   while column lt 16
-    set left = xh.xmacro.xarray.xbit_$&row
+    set left = split_$&row
     set cell = {$left}_$&column
-    let state = v({$cell}.q)[last] - v({$cell}.qb)[last]
+    let state = {$cell}[last]
     echo "$&row $&column $&state" >> point.txt
     let column = column + 1
   end
@@ -105,13 +106,14 @@ let thermometer = v(therm)[last] * 1e3
 echo "t_ready_enroll_ns = $&ready"
 echo "therm_enroll_mv = $&thermometer"
 echo "" > enroll.txt
+.include $ROOT/benches/cell_split.inc
 let row = 0
 while row lt 16
   let column = 0
   while column lt 16
-    set left = xh.xmacro.xarray.xbit_$&row
+    set left = split_$&row
     set cell = {$left}_$&column
-    let state = v({$cell}.q)[last] - v({$cell}.qb)[last]
+    let state = {$cell}[last]
     echo "$&row $&column $&state" >> enroll.txt
     let column = column + 1
   end

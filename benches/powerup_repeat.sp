@@ -52,13 +52,14 @@ let index = vector(points)
 * data held just before PWR_EN falls, as a share of the cells
 let k = vecmin(index + points * (time lt 4e-9))
 let held = 0
+.include $ROOT/benches/cell_split.inc
 let row = 0
 while row lt 16
   let column = 0
   while column lt 16
-    set left = xh.xmacro.xarray.xbit_$&row
+    set left = split_$&row
     set cell = {$left}_$&column
-    let one = v({$cell}.q)[k] gt v({$cell}.qb)[k]
+    let one = {$cell}[k] gt 0
     let even = ((row + column) / 2) eq floor((row + column) / 2)
     let held = held + (one eq (even))
     let column = column + 1
@@ -82,13 +83,14 @@ echo "t_ready_first_ns = $&ready"
 
 * the response at the end of the run
 echo "" > point.txt
+.include $ROOT/benches/cell_split.inc
 let row = 0
 while row lt 16
   let column = 0
   while column lt 16
-    set left = xh.xmacro.xarray.xbit_$&row
+    set left = split_$&row
     set cell = {$left}_$&column
-    let state = v({$cell}.q)[last] - v({$cell}.qb)[last]
+    let state = {$cell}[last]
     echo "$&row $&column $&state" >> point.txt
     let column = column + 1
   end
@@ -105,13 +107,14 @@ let index = vector(points)
 * data held just before PWR_EN falls, as a share of the cells
 let k = vecmin(index + points * (time lt 4e-9))
 let held = 0
+.include $ROOT/benches/cell_split.inc
 let row = 0
 while row lt 16
   let column = 0
   while column lt 16
-    set left = xh.xmacro.xarray.xbit_$&row
+    set left = split_$&row
     set cell = {$left}_$&column
-    let one = v({$cell}.q)[k] gt v({$cell}.qb)[k]
+    let one = {$cell}[k] gt 0
     let even = ((row + column) / 2) eq floor((row + column) / 2)
     let held = held + (one eq (1 - even))
     let column = column + 1
@@ -135,13 +138,14 @@ echo "t_ready_second_ns = $&ready"
 
 * the response at the end of the run
 echo "" > enroll.txt
+.include $ROOT/benches/cell_split.inc
 let row = 0
 while row lt 16
   let column = 0
   while column lt 16
-    set left = xh.xmacro.xarray.xbit_$&row
+    set left = split_$&row
     set cell = {$left}_$&column
-    let state = v({$cell}.q)[last] - v({$cell}.qb)[last]
+    let state = {$cell}[last]
     echo "$&row $&column $&state" >> enroll.txt
     let column = column + 1
   end
