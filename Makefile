@@ -3,18 +3,36 @@ PYTHON ?= python3
 
 include Makefile.cosim
 
-CONFIGS := signoff/gibkeysram.toml signoff/gibkeysram_array.toml
+CONFIGS := signoff/gibkeysram_array.toml signoff/gibkeysram.toml
 
-.PHONY: all build layout check-generated unit test demo clean
+.PHONY: all build layout lumped rules plots check-generated unit test demo clean
 
 all: build
 
-build: harness layout check-generated
+build: harness layout lumped check-generated
 
 layout: build/layout/gibkeysram_array.gds
 
 build/layout/gibkeysram_array.gds: layout/gibkeysram_array.py
 	$(PYTHON) layout/gibkeysram_array.py $@
+
+# the extracted array that the macro's benches simulate, with the coupling between nets that no
+# device joins split to ground (see scripts/lump_couplings.py)
+lumped: build/lumped/gibkeysram_array.spice
+
+build/lumped/gibkeysram_array.spice: build/layout/gibkeysram_array.gds cells/gibkeysram_array.spice \
+		cells/gibkeysram_bitcell.spice scripts/lump_couplings.py
+	signoff extract signoff/gibkeysram_array.toml gibkeysram_array
+	mkdir -p build/lumped
+	$(PYTHON) scripts/lump_couplings.py build/extracted/gibkeysram_array.spice $@
+
+# the committed layout plots of the README
+plots: layout
+	$(PYTHON) scripts/plot_layout.py build/layout/gibkeysram_array.gds doc
+
+# the project's own measurement of LU.b and the wide-line spacing rules on the drawn array
+rules: layout
+	$(PYTHON) -m measure.layout_rules --check build/layout/gibkeysram_array.gds
 
 GENERATED := cells/gibkeysram_array.spice benches/stored_array.ic benches/stored_macro.ic \
 	benches/cell_split.inc
@@ -31,8 +49,9 @@ unit:
 # run together they leave no second round of them at the end of the run
 JOBS ?= 10
 
-test: build unit
-	signoff run -j $(JOBS) $(CONFIG)
+# every configuration is run, and the target fails after the last one if any failed
+test: build unit rules
+	status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 demo: build
 	signoff sim $(CONFIG) macro --corner typ --samples 2

@@ -33,7 +33,9 @@ not built yet, the row says so, and the part stands on the pending list (signoff
        wall time. Still open: a macro run costs 55 to 65 min on one core (about 50000 timepoints
        of a circuit whose device evaluation takes 13 ms an iteration), so the ten macro runs of the
        function rows alone take about 600 core minutes and CI takes well over 60 min on eight
-       cores. The profile and what was tried are in the design notes.
+       cores. The profile and what was tried are in the design notes. The extracted array adds
+       about 20% to every harness bench (with the coupling between unjoined nets split to VSS;
+       about 60% without), also in the design notes.
    * - B3
      - The 15% flip limit alone does not make a usable key after BCH[255,21,111].
      - serious
@@ -125,3 +127,67 @@ not built yet, the row says so, and the part stands on the pending list (signoff
      - The macro's setup, hold and clock-to-Q times are to be measured at every corner and used
        as the input and output delays in the sequencer's OpenROAD constraints.
      - Not built yet: the measurement and the sequencer's flow.
+   * - V1
+     - In the macro bench at fast every read returns the next word, because the logic in the
+       co-simulation sees a Q edge less than 1 ns after CLK in the same tick as that edge.
+     - serious
+     - The logic's sampling of Q is to be made independent of that tick.
+     - Not built yet. Test: both fast macro seeds with 0 errors (row function_all, pending).
+   * - V2
+     - The checkerboard written by the macro bench is column stripes, so a fault on A1 to A4
+       reads back right.
+     - serious
+     - Every cell is to differ from its four neighbours, then the inverse, with the cell nodes
+       checked after each write pass.
+     - Not built yet (macro bench).
+   * - V3
+     - The sampled RDY falls only on a clock edge, so a stopped clock or a power-down in
+       mid-access can open a wordline in the race or while CLR holds every wordline high.
+     - serious
+     - The sampled RDY is to be cleared at once by RDY or CLR, and the write drivers held off
+       while HOLD.
+     - Not built yet: a bench of each case.
+   * - V4
+     - Retention leakage is over the limit at fast, because precharged bitlines put the supply
+       across one access device of every cell.
+     - serious
+     - No precharge while idle.
+     - Not built yet. The leak bench (row retention_leak) and the drawn array's own bench
+       (gibkeysram_array, row array_retention_leak) hold the bitlines as the periphery now leaves
+       them and read 359.0 nA at fast on the extracted array; both rows are pending.
+   * - V5
+     - One cell at seed 2 of powerup_repeat, and 8 bits between the macro bench's two power-ups,
+       show the clear not clean.
+     - moderate
+     - Find the cause once the response is converged, or print each differing cell's decision
+       margin.
+     - Not built yet. powerup_repeat at every corner is not run; at typical on the extracted
+       array both seeds gave 0% in scratch runs while the array was being drawn.
+   * - V6
+     - The gate-low detector feeds the RDY latch through a chain in its high-gain region.
+     - serious
+     - One clean edge per detector.
+     - Not built yet: the header bench showing one transition of each detector at every corner.
+   * - V7
+     - The replica uses 0.20/0.15 um stacks against the cell's 0.15/0.13 um access devices.
+     - moderate
+     - Copy the cell, or say why not.
+     - Not built yet (read bench at every corner).
+   * - V8
+     - Harness runs stop in ngspice (18 of 62 in the CI run of 2f69076).
+     - serious
+     - Settings chosen over all locked runs.
+     - Not built yet: CI, and a robustness make target with two further seeds. With the
+       extracted array the read bench at slow stopped at 201.7 ns with Magic's netlist and read
+       through with the coupling split to VSS.
+   * - V9
+     - The power-up response moves by 1 to 10 bits with step control.
+     - serious
+     - Settings chosen by convergence against a tighter run, at most 2 bits apart.
+     - Not built yet: the record at three corners.
+   * - V10
+     - CI does not fit once every run completes, about 880 core minutes against eight cores.
+     - serious
+     - Halve the harness runs' cost.
+     - Not built yet. ``.ci/run`` prints its wall time; the extracted array adds about 20% (see
+       B2).

@@ -34,9 +34,6 @@ HEIGHT = 2150
 HALF = HEIGHT // 2
 CENTER_X = WIDTH // 2
 
-# a tie row fills the space between the facing contact heads of two dummy rows
-TIE_ROW = 1050
-
 
 def box(x1, y1, x2, y2):
     return db.Box(x1, y1, x2, y2)
@@ -89,8 +86,8 @@ def half(links=False, bitline_via=True, supply_via=True, vdda_tie=False, pullup_
     add(METAL1, 160, -365, CENTER_X + 130, -205)
     add(METAL1, 740, -365, 900, 810)
 
-    # bitline landing
-    add(METAL1, 160, 180, 555, 390)
+    # bitline landing, tall enough for the metal1 area rule
+    add(METAL1, 160, 165, 555, 405)
     if bitline_via:
         add(VIA1, 315, 190, 505, 380)
 
@@ -99,15 +96,15 @@ def half(links=False, bitline_via=True, supply_via=True, vdda_tie=False, pullup_
     if supply_via:
         add(VIA1, -95, -HALF - 95, 95, -HALF + 95)
 
-    # supply landing on the vdda line
-    add(METAL1, CENTER_X - 145, -HALF - 105, CENTER_X + 145, -HALF + 105)
+    # supply landing on the vdda line, wide enough for the metal1 area rule
+    add(METAL1, CENTER_X - 215, -HALF - 105, CENTER_X + 215, -HALF + 105)
     if pullup_to_vss:
-        add(METAL1, 420, -HALF - 75, CENTER_X - 145, -HALF + 105)
+        add(METAL1, 420, -HALF - 75, CENTER_X - 215, -HALF + 105)
     else:
         add(VIA1, CENTER_X - 95, -HALF - 95, CENTER_X + 95, -HALF + 95)
 
     if links:
-        add(METAL1, 160, -205, 320, 180)
+        add(METAL1, 160, -205, 320, 165)
         add(METAL1, 210, -HALF + 105, 370, -365)
     if vdda_tie:
         add(METAL1, CENTER_X - 145, -390, CENTER_X + 145, -180)
@@ -223,7 +220,8 @@ def draw(layout):
             label(top, layout, METAL1, METAL1_PIN, METAL1_TEXT, pad, f"WL{row}")
 
     # tie rows: a substrate tie at every vss line, a well tie at every vdda line
-    for low, high_edge, outward in ((-660, -360, -1), (high + 360, high + 660, 1)):
+    for low in (-660, high + 360):
+        high_edge = low + 300
         for line in range(COLUMNS + 3):
             x = line * WIDTH
             insert(top, layout, ACTIV, box(x - 510, low, x + 510, high_edge))
@@ -236,7 +234,7 @@ def draw(layout):
             x = column_x(column) + CENTER_X
             insert(top, layout, ACTIV, box(x - 235, low, x + 235, high_edge))
             insert(top, layout, CONT, box(x - 80, low + 70, x + 80, high_edge - 70))
-            insert(top, layout, METAL1, box(x - 145, low + 45, x + 145, high_edge - 45))
+            insert(top, layout, METAL1, box(x - 215, low + 45, x + 215, high_edge - 45))
             insert(top, layout, VIA1, box(x - 95, low + 55, x + 95, high_edge - 55))
 
     # wells and p+ implant carried past the outer rows over the tie rows

@@ -70,6 +70,40 @@ row says otherwise.
 cores). The rows that are not met, and every part not built yet, are listed in `signoff/pending`,
 which CI prints. The power-up races that stop in ngspice are described in the design notes.
 
+## Layout
+
+The bitcell array is drawn by `layout/gibkeysram_array.py`, a klayout.db script, under the kit's
+ordinary logic rules. The cell measures 2.45 x 2.15 um (5.27 um2). It is point-symmetric: half a
+turn about its centre maps every device, contact and wire of node q onto those of node qb, so the
+layout adds no bias to the power-up decision. A mirror-symmetric 6T cell cannot be drawn in one
+metal layer, because the two cross-coupling wires would have to cross on the axis. The n-channel
+devices sit in columns at the cell edges and the p-channel devices in a shared column in the
+n-well in the middle. The wordline is one poly line through the middle of the row. Bitlines,
+VDDA and VSS run vertically on Metal2. Rows and columns are stepped without mirroring, so every
+cell sees the same neighbours.
+
+A ring of dummy cells surrounds the 16 x 16 cells, so that the outer cells see the same
+neighbourhood as the inner ones. The dummy nodes are tied to the rails, and the dummy devices
+whose drain, gate and source do not end on one net are listed in the schematic
+(`scripts/gen_array.py`). Tie rows above and below the array hold a substrate tie at every VSS
+line and a well tie at every VDDA line, and Metal3 buses at both ends join the VSS and VDDA
+lines. Bitlines leave at the top on Metal2, and wordlines at the left on Metal1.
+
+| figure | value | source |
+|---|---|---|
+| bitcell | 2.45 x 2.15 um, 5.27 um2 | layout script |
+| array with dummies, ties and buses | 44.8 x 43.5 um, 1967.9 um2 drawn | layout, signoff `gibkeysram_array.area_um2` |
+| DRC (kit's main and maximal decks) and LVS | clean, match | `signoff run signoff/gibkeysram_array.toml` |
+| LU.b, N+ active to a substrate tie, own measurement | 19.710 um (at most 20) | `make rules` |
+| space beside wide lines, own measurement | 0 violations, smallest 0.400 um (the Metal3 buses) | `make rules` |
+| bitline wire load | 15.5 fF (estimate before layout 7.2 fF) | extracted netlist |
+| wordline wire load | 4.95 fF | extracted netlist |
+| storage-node wire load, q against qb | 0.668 fF, equal within 0.0051 fF in every cell | extracted netlist |
+
+![array](doc/layout_array.png) ![four cells](doc/layout_bitcell.png)
+
+The plots are written by `make plots` (`scripts/plot_layout.py`).
+
 ## Bench run times
 
 Measured in the CI run of 2f69076, ten jobs sharing eight cores, so they are upper figures for
@@ -95,23 +129,36 @@ minutes, so CI takes well over the 60 minutes aimed at.
 ## Use
 
     make demo    # the macro bench at typical: prints the 256-bit response and the error count
-    make test    # CI's test: the project's own tests, then signoff run -j 10 signoff/gibkeysram.toml
+    make rules   # the project's own measurement of LU.b and the wide-line spacing on the array
+    make plots   # the layout plots under doc/
+    make test    # CI's test: the project's own tests and rule measurement, then signoff run
+                 # -j 10 on signoff/gibkeysram_array.toml and on signoff/gibkeysram.toml
 
-`make test` needs `signoff`, the project's sign-off tool, on the path. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. `.ci/run` installs what the tests use, runs
-`make test`, prints the pending list and the run's wall time, and fails on SIGNOFF FAIL.
+`make test` needs `signoff`, the project's sign-off tool, on the path. The last line of each
+`signoff run` is that configuration's verdict, and only SIGNOFF PASS is signed off. `.ci/run`
+installs what the tests use, runs `make test`, prints the pending list and the run's wall time,
+and fails on SIGNOFF FAIL.
 
-The tools used are ngspice (with d_cosim), Icarus Verilog, Python 3 with NumPy and pytest, and the
-IHP SG13G2 PDK under `$PDK_ROOT`.
+Two configurations are signed off. `signoff/gibkeysram_array.toml` (kind analog) holds the drawn
+array alone: DRC, LVS, extraction and its retention leakage. `signoff/gibkeysram.toml` (kind
+models) holds every row of the macro, with the array simulated from its extraction; in that
+configuration the coupling capacitors between nets that no device joins are split to VSS
+(`make lumped`, see the design notes on run time).
+
+The tools used are ngspice (with d_cosim), Icarus Verilog, Magic and netgen (through signoff),
+KLayout's Python module (`klayout` from PyPI), Python 3 with NumPy and pytest, and the IHP SG13G2
+PDK under `$PDK_ROOT`.
 
 ## Files
 
 | path | contents |
 |---|---|
 | cells/ | one subcircuit a block: bitcell, array (generated), decoder, prewr, colmux, sa, header, ctrl, and the top gibkeysram |
+| layout/ | the klayout.db script that draws the array |
 | rtl/ | the sequencer |
-| benches/ | ngspice decks, the shared harness and the Icarus side of the harness |
-| measure/ | measurement scripts run after the benches, with their tests in tests/ |
-| scripts/ | the array and initial-condition generator, and the response printer of `make demo` |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design notes |
+| benches/ | ngspice decks, the shared harness, the Icarus side of the harness, and generated initial conditions and cell-split lines |
+| measure/ | measurement scripts, including the layout rule measurement, with their tests in tests/ |
+| scripts/ | the array netlist and initial-condition generator, the coupling split of the extracted array, the layout plotter and the response printer of `make demo` |
+| signoff/ | the two configurations, the locked limits and the pending list |
+| tests/ | unit tests, their inputs (cases/) and the planted faults (faults/) |
+| doc/ | the design review table, the design notes and the layout plots |

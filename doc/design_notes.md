@@ -232,3 +232,78 @@ delay of about 2 ns in the bridges that carry Q into the logic, so that a Q edge
 the logic after the CLK edge that launched it, and a run at fast to show it. Any change to the
 harness also moves the timepoints of the power-up race in every harness bench, so it comes with a
 whole CI run.
+
+## Array layout: dummy devices that LVS keeps
+
+The array is drawn inside a ring of dummy cells (`layout/gibkeysram_array.py`), so that the
+outer real cells see the same neighbours as the inner ones. The first layout tied every dummy
+node to VSS and expected the comparison to drop the dummies as shorted devices. It kept 18
+n-channel and one p-channel device group more than the schematic: a device is dropped only when
+its drain, gate and source are on one net. The dummy columns' access gates sit on the real
+wordlines, and a dummy row shares the supply head of its p-channel column with the real row
+beside it (the rows are stepped, not mirrored), so its pull-up has its source on VDDA whatever
+the dummy's nodes are tied to. The dummy row's nodes are now tied so that only that pull-up can
+conduct (node q on VSS, qb on VDDA, the pull-up held off), and the schematic
+(`scripts/gen_array.py`) lists every dummy device that the layout keeps: four access gates on
+each wordline and five devices in each of the 32 dummy-row cells. The off pull-ups add about
+6 nA to the array's leakage at fast.
+
+## Array layout: n-well of the dummy columns
+
+The dummy columns first had their n-well on VSS with everything else in them. Two n-wells on
+different nets need 1.8 um of p-well between them (NW.b1), against 1.5 um between the column
+wells here. Every column well is now on VDDA through the tie rows, and the dummy cells' pull-up
+sources are moved from the VDDA line to the VSS landing beside them.
+
+## Array layout: metal1 rules that only the whole deck checks
+
+The layout was first run through the kit's main deck alone, in deep mode, and came out clean.
+signoff also runs the kit's maximal deck, which found 852 Metal1 shapes under the 0.09 um2
+minimum area (M1.d): the supply landings shared by two rows, the bitline landings and the well
+tie landings. They are now 0.43 um wide or 0.24 um tall. The link in the dummy columns between
+the VSS landing and the supply landing first came 0.16 um from the storage-node strap of the cell
+below (M1.b); it is 0.18 um tall instead of 0.21 um.
+
+## Cell nodes of the extracted array in the harness benches
+
+With the array's layout in `signoff/gibkeysram.toml`, every bench simulates the extracted array,
+whose nets are flat (node q of `xbit_3_4` is `xbit_3_4_q`). signoff renames probes to the flat
+names only for a cell instanced at the top of a deck, like `xarray` in the leak bench. In the
+harness the array is `xh.xmacro.xarray`, two levels down, and its probes and initial conditions
+were left as written, so the first powerup_repeat runs stopped on "IC on non-existent node"
+and ".ic syntax error". The generated files that name cell nodes inside the harness
+(`benches/stored_macro.ic`, `benches/cell_split.inc`) spell the flat names, and the loops of the
+harness benches read each cell's split from `cell_split.inc` instead of building node names.
+
+## Run time of the benches with the extracted array
+
+The first harness runs on the extracted array took about 60% longer than on the schematic. A
+300 ns piece of the powerup_repeat deck at typical, seed 1, run alone with ngspice's rusage, gave
+the same 1548 accepted timepoints and 5990 iterations on both netlists, so the step control was
+not the cause:
+
+| array netlist | LU fill-in | matrix load | LU factor | total |
+|---|---|---|---|---|
+| schematic | 7642 | 102.7 s | 11.1 s | 126.5 s |
+| extracted by Magic | 30460 | 117.6 s | 59.7 s | 197.7 s |
+| extracted, shorted dummies removed (test only) | - | - | - | 186.0 s |
+| extracted, couplings between unjoined nets split to VSS | 5086 | 122.1 s | 14.1 s | 152.1 s |
+
+The extraction couples every storage node to its neighbours' nodes and to the bitlines and
+wordlines of the rows and columns beside it. No device joins those nets, so the capacitors add a
+two-dimensional mesh to the matrix and the factorisation takes five times as long. KLU orders
+that matrix better (factor 14.4 s) but evaluated the OSDI devices more slowly, and the read bench
+at typical took more than twice as long with it, so it is not used. The macro's benches now
+simulate the extraction with each capacitor between two nets that no device joins split to
+VSS on both sides (`scripts/lump_couplings.py`, 3486 capacitors and 148.5 fF of 6351 and
+828 fF). Every net keeps its total capacitance, and every capacitor between nets that a device
+joins, such as a storage node and its own bitline and wordline, is kept. What is lost is the
+coupling of a storage node to the neighbouring cells' nodes (at most 0.029 fF a pair) and to
+other cells' bitlines and wordlines; the array's own configuration simulates Magic's netlist
+unchanged. The remaining 20% over the schematic is the load of the 408 dummy devices and of the
+capacitors.
+
+With Magic's netlist the read bench at slow stopped at 201.7 ns ("timestep too small" on the
+clock buffer's node, as listed in the tool notes of the kit), and with the coupling split to VSS
+it read through at all five corners (1.894 ns at slow). That is another trajectory, not a cure
+for the stops.
