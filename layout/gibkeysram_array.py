@@ -25,7 +25,6 @@ METAL3_PIN = (30, 2)
 METAL3_TEXT = (30, 25)
 PSD = (14, 0)
 NWELL = (31, 0)
-BOUNDARY = (189, 4)
 
 # all sizes in nm; the cell spans x 0..WIDTH and y -HALF..HALF and is point-symmetric about
 # (WIDTH / 2, 0), so both storage nodes get congruent diffusion, poly and metal
@@ -132,18 +131,11 @@ def whole_cell_shapes():
 
 def make_cell(layout, name, left, right):
     cell = layout.create_cell(name)
-    for layer, boxes in left.items():
-        index = layout.layer(*layer)
-        for shape in boxes:
-            cell.shapes(index).insert(shape)
-    for layer, boxes in right.items():
-        index = layout.layer(*layer)
-        for shape in boxes:
-            cell.shapes(index).insert(rotated(shape))
-    for layer, boxes in whole_cell_shapes().items():
-        index = layout.layer(*layer)
-        for shape in boxes:
-            cell.shapes(index).insert(shape)
+    for shapes, turn in ((left, False), (right, True), (whole_cell_shapes(), False)):
+        for layer, boxes in shapes.items():
+            index = layout.layer(*layer)
+            for shape in boxes:
+                cell.shapes(index).insert(rotated(shape) if turn else shape)
     return cell
 
 
@@ -157,8 +149,9 @@ def cells(layout):
         # dummy column and corners: every node on vss; the n-well stays on vdda, because a
         # well on another net would need 1.8 um of p-well beside the next column's
         "edge": make_cell(layout, "gibkeysram_dummy_edge", edge, edge),
-        # dummy row above real rows: its pull-up shares the vdda head of the row below, so that
-        # pull-up is the one device left off (drain vss, gate vdda) and every other is shorted
+        # dummy row above real rows: its pull-up shares the vdda head of the row below, so node q
+        # goes to vss and qb to vdda, which holds that pull-up off and leaves every other device
+        # with drain and source on one net
         "above": make_cell(layout, "gibkeysram_dummy_above", outer, outer_tied),
         "below": make_cell(layout, "gibkeysram_dummy_below", outer_tied, outer),
     }
@@ -168,7 +161,7 @@ def insert(cell, layout, layer, shape):
     cell.shapes(layout.layer(*layer)).insert(shape)
 
 
-def label(cell, layout, layer, pin, text, shape, name):
+def label(cell, layout, pin, text, shape, name):
     insert(cell, layout, pin, shape)
     cell.shapes(layout.layer(*text)).insert(db.Text(name, db.Trans(shape.center())))
 
@@ -217,7 +210,7 @@ def draw(layout):
             insert(top, layout, VIA1, box(-545, y - 95, -355, y + 95))
             insert(top, layout, METAL2, box(-600, y - 100, 100, y + 100))
         else:
-            label(top, layout, METAL1, METAL1_PIN, METAL1_TEXT, pad, f"WL{row}")
+            label(top, layout, METAL1_PIN, METAL1_TEXT, pad, f"WL{row}")
 
     # tie rows: a substrate tie at every vss line, a well tie at every vdda line
     for low in (-660, high + 360):
@@ -252,7 +245,7 @@ def draw(layout):
             insert(top, layout, METAL3, bus)
             if end == "top":
                 tag = box(-100, y1, 900, y2)
-                label(top, layout, METAL3, METAL3_PIN, METAL3_TEXT, tag, name)
+                label(top, layout, METAL3_PIN, METAL3_TEXT, tag, name)
     for line in range(COLUMNS + 3):
         x = line * WIDTH
         near, far = buses["VSS"]
@@ -274,7 +267,7 @@ def draw(layout):
         for name, left in ((f"BL{column}", 310), (f"BLB{column}", WIDTH - 510)):
             insert(top, layout, METAL2, box(x + left, high, x + left + 200, high + 2600))
             tag = box(x + left, high + 2300, x + left + 200, high + 2600)
-            label(top, layout, METAL2, METAL2_PIN, METAL2_TEXT, tag, name)
+            label(top, layout, METAL2_PIN, METAL2_TEXT, tag, name)
     return top
 
 
