@@ -107,7 +107,7 @@ not built yet, the row says so, and the part stands on the pending list (signoff
      - The sequencer holds PWR_EN low for at least 16 cycles (320 ns at 50 MHz), also after its
        reset, and until its synchronised RDY is low. The macro bench powers down through the
        sequencer.
-     - Row function_typ, on the pending list while a run stops in the power-up race. The minimum
+     - Row function_typ, met on both seeds in the CI run of 6636793. The minimum
        PWR_EN low time simulated at every corner is not built yet.
    * - R2
      - If the clear fails, the cells come back with the last data written, and no bench sees it.
@@ -115,9 +115,9 @@ not built yet, the row says so, and the part stands on the pending list (signoff
      - The powerup_repeat bench stores a checkerboard, powers up, stores the inverse, powers down
        through PWR_EN for the minimum off time and powers up again. Any differing bit counts as a
        flip.
-     - Bench powerup_repeat, row powerup_clear (at most 0% at typical, two seeds). It held the
-       stored data before each power-down, and one cell of 256 differed at seed 2, so the row is
-       on the pending list. The macro bench's two power-ups differ in 8 bits at typical seed 2
+     - Bench powerup_repeat, row powerup_clear (at most 0% at typical, two seeds). On the
+       schematic one cell of 256 differed at seed 2; on the extracted array both seeds gave 0%
+       in the CI run of 6636793, so the row is met. The macro bench's two power-ups differ in 8 bits at typical seed 2
        and 3 at fs seed 1, also listed (powerup_history).
    * - R3
      - The macro bench moves A and D a quarter cycle after the edge, so a hold time longer than
@@ -162,7 +162,7 @@ not built yet, the row says so, and the part stands on the pending list (signoff
      - Find the cause once the response is converged, or print each differing cell's decision
        margin.
      - Not built yet. powerup_repeat at every corner is not run; at typical on the extracted
-       array both seeds gave 0% in scratch runs while the array was being drawn.
+       array both seeds gave 0% in the CI run of 6636793 (row powerup_clear).
    * - V6
      - The gate-low detector feeds the RDY latch through a chain in its high-gain region.
      - serious

@@ -47,28 +47,31 @@ SystemVerilog in `rtl/`. It runs inside the macro's ngspice run through d_cosim 
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), with estimated bitline and wordline
-wire loads, from `signoff sim` runs of the bench named in each row, two mismatch seeds unless the
-row says otherwise.
+The array is simulated from its extracted layout (Magic, capacitance only, with the coupling
+between nets that no device joins split to VSS, see the design notes), and every other block from
+its schematic. The figures come from one whole `.ci/run` from a clean clone of commit 6636793
+(the CI run of 6636793), two mismatch seeds unless the row says otherwise. The header row comes
+from the header's own block bench on the schematic.
 
 | figure | limit | result | bench, corner |
 |---|---|---|---|
-| read access, CLK to Q | at most 5 ns | 1.142 typ, 1.897 slow, 0.822 fast, 1.494 sf, 1.452 fs ns; read_errors 0 | read, CI run of 2f69076 |
-| read power at 50 MHz | at most 0.3 mW | 0.0821 mW | read, typ, CI run of 2f69076 |
-| bitline split at SAE | at least 150 mV (budget) | 314.4 typ, 302.2 slow, 348.5 fast, 264.5 sf, 304.3 fs mV | read, CI run of 2f69076 |
-| read SNM, worst of 40 samples, 1.08 V | at least 40 mV | 132.0 typ, 187.0 slow, 67.3 fast, 180.0 sf, 79.1 fs mV | snm, CI run of 2f69076 |
-| write, 2 ns wordline, worst of 40 samples | complete | 0.471 ns | write, slow, CI run of 2f69076 |
-| whole macro, errors | 0 | 0 at typ seed 2 and fs seed 1; 629 and 610 at fast (every read returned the other word); typ seed 1, both sf, both slow and fs seed 2 stopped in ngspice | macro, CI run of 2f69076 |
-| wake-up, PWR_EN to settled array | at most 1000 ns | 156.0 and 157.7 typ, 274.0 and 276.9 slow, 192.8 and 196.0 sf, 139.0 and 149.9 fs ns; both fast runs stopped in ngspice | wakeup, CI run of 2f69076 |
-| power-up flips against the 25 C, 1.2 V enrollment | at most 15% | at most 10.547% over the 30 of 40 runs that finished; 10 stopped in ngspice | powerup, every corner and point, CI run of 2f69076 |
-| ones in the response | 45 to 55% (stretch) | 47.3 to 52.3% over the 30 runs that finished | powerup, CI run of 2f69076 |
-| bits following stored data after a power-down | 0 | 0 and 0.391% (one cell) | powerup_repeat, typ, two seeds, CI run of 2f69076 |
-| retention leakage of the array | at most 300 nA | 347.4 and 351.4 nA | leak, fast, CI run of 2f69076 |
+| read access, CLK to Q | at most 5 ns | 1.140 typ, 1.894 slow, 0.825 fast, 1.515 sf, 1.469 fs ns; read_errors 0 | read, nominal models |
+| read power at 50 MHz | at most 0.3 mW | 0.0906 mW | read, typ |
+| bitline split at SAE | at least 150 mV (budget) | 254.3 typ, 246.0 slow, 253.3 fast, 202.3 sf, 227.2 fs mV | read, nominal models |
+| read SNM, worst of 40 samples, 1.08 V | at least 40 mV | 132.0 typ, 187.0 slow, 67.3 fast, 180.0 sf, 79.1 fs mV | snm, bitcell alone |
+| write, 2 ns wordline, worst of 40 samples | complete | 0.471 ns | write, slow, bitcell column |
+| whole macro, errors | 0 | 0 at both typ seeds and fs seed 2; 607 and 623 at fast (every read returned the other word); both sf, both slow and fs seed 1 stopped in ngspice | macro |
+| wake-up, PWR_EN to settled array | at most 1000 ns | 158.0 and 169.8 typ, 277.5 and 290.0 slow, 94.8 and 96.0 fast, 197.9 and 198.9 sf, 150.0 and 150.1 fs ns | wakeup |
+| power-up flips against the 25 C, 1.2 V enrollment | at most 15% | at most 10.547% over the 32 of 40 runs that finished; 8 stopped in ngspice | powerup, every corner and point |
+| ones in the response | 45 to 55% (stretch) | 45.3 to 52.3% over the 32 runs that finished | powerup |
+| bits following stored data after a power-down | 0 | 0 and 0% | powerup_repeat, typ |
+| retention leakage of the array | at most 300 nA | 359.0 and 352.1 nA | leak, fast |
+| retention leakage of the drawn array alone | at most 300 nA | 4.07 typ, 0.192 slow, 359.0 fast nA (worst seed) | array_leak, own configuration |
 | header wake-up | budget 500 ns at slow | 173.7 typ, 321.6 slow, 99.9 fast ns | header block bench |
 
-"CI run of 2f69076" is one whole `.ci/run` from a clean clone of that commit (78 minutes on eight
-cores). The rows that are not met, and every part not built yet, are listed in `signoff/pending`,
-which CI prints. The power-up races that stop in ngspice are described in the design notes.
+The CI run of 6636793 took 107.5 minutes on eight cores, both configurations ending SIGNOFF OPEN.
+The rows that are not met, and every part not built yet, are listed in `signoff/pending`, which
+CI prints. The power-up races that stop in ngspice are described in the design notes.
 
 ## Layout
 
@@ -106,25 +109,29 @@ The plots are written by `make plots` (`scripts/plot_layout.py`).
 
 ## Bench run times
 
-Measured in the CI run of 2f69076, ten jobs sharing eight cores, so they are upper figures for
-one core; the shortest runs of the macro, wakeup and powerup benches are the ones that stopped
-early in ngspice.
+Measured in the CI run of 6636793, ten jobs sharing eight cores, so they are upper figures for
+one core. The shortest runs of the macro and powerup benches are the ones that stopped early in
+ngspice.
 
 | bench | run time | budget on one core |
 |---|---|---|
-| macro | 63 to 73 min for a whole run (5.3 us simulated) | 8 min |
-| wakeup | 5 to 8 min | 2 min |
-| powerup | 3 to 6.5 min | 2 min |
-| powerup_repeat | about 9 min | 2 min |
-| read | 2.1 to 2.7 min | 3 min |
-| leak | 12 s | 1 min |
-| snm | under 1 s a sample | 10 s a sample |
-| write | 13 to 27 s a sample | 10 s a sample |
+| macro | 98 to 103 min for a whole run (5.2 to 5.3 us simulated) | 8 min |
+| wakeup | 6.4 to 10.4 min | 2 min |
+| powerup | 3.8 to 9.0 min | 2 min |
+| powerup_repeat | 11.7 to 12.0 min | 2 min |
+| read | 3.0 to 3.3 min | 3 min |
+| leak | 19 to 21 s | 1 min |
+| snm | under 2 s a sample | 10 s a sample |
+| write | 17 to 35 s a sample | 10 s a sample |
 
-The macro bench is far over its budget: its circuit has 8923 equations whose device evaluation
-takes about 13 ms a Newton iteration, and a whole run takes about 50000 timepoints (the profile
-is in the design notes). The ten macro runs that the function rows lock take about 600 core
-minutes, so CI takes well over the 60 minutes aimed at.
+The macro bench is far over its budget: its circuit has about 9000 equations whose device
+evaluation takes about 13 ms a Newton iteration on the schematic, and a whole run takes about
+50000 timepoints (the profile is in the design notes). The extracted array added about 20% per
+timepoint in a profile run alone; in CI the whole macro runs took 98 to 103 min, against 63 to
+73 min on the schematic in the CI run of 2f69076, where six of the ten runs stopped early and left
+more of the machine free. The ten macro runs that the function rows lock take about 1000 core minutes
+once all complete, so CI takes well over the 60 minutes aimed at, and with every run complete it
+would not fit in 120 minutes.
 
 ## Use
 

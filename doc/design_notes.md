@@ -307,3 +307,26 @@ With Magic's netlist the read bench at slow stopped at 201.7 ns ("timestep too s
 clock buffer's node, as listed in the tool notes of the kit), and with the coupling split to VSS
 it read through at all five corners (1.894 ns at slow). That is another trajectory, not a cure
 for the stops.
+
+## Findings of the CI run of 6636793
+
+The first whole CI run with the drawn array took 107.5 minutes on eight cores, and both
+configurations ended SIGNOFF OPEN. On the extracted array:
+
+- The macro bench met its function at typical on both seeds (0 errors), so function_typ is met,
+  and at fs seed 2. Both sf runs (518 and 504 ns) and both slow runs (687 and 689 ns) stopped
+  in the first power-up race, and fs seed 1 in the second (4453 ns). Both fast runs read the
+  other checkerboard word on every read (607 and 623 wrong bits), as before.
+- The wakeup bench ran at every corner, both fast runs included, worst 290.0 ns at slow.
+- The powerup bench stopped in 8 of 40 runs between 159 and 266 ns, typical seed 2 at all four
+  points among them; the 32 others flip at most 10.547%.
+- powerup_repeat gave 0% on both typical seeds, where the schematic had one cell at seed 2.
+- The whole macro runs took 98 to 103 minutes each, ten sharing eight cores.
+
+Each of these moved with the change of trajectory that the extraction brought, so a stop that
+went away is not a cure.
+
+The drawn array's own leakage bench was also run once at the crossings of the ranges, two seeds
+each, outside CI: 315.2 and 321.6 nA at fast and 85 C with 1.08 V, and 0.585 and 0.587 nA at
+slow and -40 C with 1.32 V. The fast figure is over the 300 nA limit for the same reason as at
+1.32 V, the precharged bitlines.
