@@ -70,6 +70,9 @@ from the header's own block bench on the schematic.
 | header wake-up | budget 500 ns at slow | 173.7 typ, 321.6 slow, 99.9 fast ns | header block bench |
 
 The CI run of 6636793 took 107.5 minutes on eight cores, both configurations ending SIGNOFF OPEN.
+A second whole `.ci/run` from a clean clone of e538135, whose pending list drops the rows that
+the first run met, gave the same figures in 110.7 minutes and ended SIGNOFF OPEN for both
+configurations.
 The rows that are not met, and every part not built yet, are listed in `signoff/pending`, which
 CI prints. The power-up races that stop in ngspice are described in the design notes.
 
