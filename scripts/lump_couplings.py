@@ -75,9 +75,10 @@ def lump(text, ground):
                 continue
         kept.append(line)
 
-    if not any(line.split()[:1] == [".ends"] for line in kept):
+    ends = [index for index, line in enumerate(kept) if line.split()[:1] == [".ends"]]
+    if not ends:
         raise ValueError("no .ends line in the netlist")
-    end = max(index for index, line in enumerate(kept) if line.split()[:1] == [".ends"])
+    end = ends[-1]
     added = [f"Clump{index} {net} {ground} {value:.6g}" for index, (net, value) in
              enumerate(sorted(to_ground.items()))]
     note = [f"* {split} coupling capacitors ({total * 1e15:.3f} fF) between nets that no device joins",
