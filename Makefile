@@ -5,7 +5,7 @@ include Makefile.cosim
 
 CONFIGS := signoff/gibkeysram_array.toml signoff/gibkeysram.toml
 
-.PHONY: all build layout lumped rules plots check-generated unit test demo clean
+.PHONY: all build layout lumped rules plots check-generated unit test demo convergence timing header retention guards robustness clean
 
 all: build
 
@@ -35,7 +35,7 @@ rules: layout
 	$(PYTHON) -m measure.layout_rules --check build/layout/gibkeysram_array.gds
 
 GENERATED := cells/gibkeysram_array.spice benches/stored_array.ic benches/stored_macro.ic \
-	benches/cell_split.inc
+	benches/cell_split.inc benches/cell_save.inc
 
 # generated netlists are committed; a stale copy fails the build
 check-generated:
@@ -53,9 +53,66 @@ JOBS ?= 10
 test: build unit rules
 	status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
-demo: build
-	signoff sim $(CONFIG) macro --corner typ --samples 2
-	$(PYTHON) scripts/show_response.py build/signoff/gibkeysram.sim.macro/spec/macro/typ_sample_1
+# benches that no row names run from a copy of the configuration with them added
+OUTSIDE := build/outside.toml
+
+$(OUTSIDE): signoff/gibkeysram.toml benches/outside.toml
+	mkdir -p build
+	cat $^ > $@
+
+# a power-up from reset and its streamed key at typical, two mismatch seeds, the first shown
+demo: build $(OUTSIDE)
+	signoff sim $(OUTSIDE) demo --corner typ --samples 2 -j 2 --out build/demo
+	$(PYTHON) scripts/show_response.py build/demo/spec/demo/typ_sample_1 1.2
+
+# the power-up response of the powerup bench against a tighter run of the same draw and point,
+# at three corners; the design notes hold the differing cells
+CONVERGENCE_CORNERS := typ slow fast
+convergence: build $(OUTSIDE)
+	signoff sim $(OUTSIDE) powerup powerup_reference --corner typ,slow,fast --at temp=85 --at vdd=1.32 \
+		--samples 2 -j 8 --out build/convergence
+	for corner in $(CONVERGENCE_CORNERS); do for sample in 1 2; do \
+		run=$${corner}_temp_85_vdd_1.32_sample_$$sample; \
+		printf '%s ' $$run; \
+		$(PYTHON) -m measure.powerup --differ build/convergence/spec/powerup/$$run/point.txt \
+			build/convergence/spec/powerup_reference/$$run/point.txt || exit 1; \
+	done; done
+
+# setup, hold and clock to Q at every corner, for the sequencer's constraints
+TIMING_JOBS ?= 2
+
+timing: build $(OUTSIDE)
+	signoff sim -j $(TIMING_JOBS) --out build/timing $(OUTSIDE) timing_latch timing_read \
+		--corner typ,slow,fast,sf,fs
+	$(PYTHON) -m measure.timing table build/timing signoff/gibkeysram.limits.toml build/timing.md
+
+# the header's own bench at every corner, on the schematic, because its probes name the
+# schematic's cells
+header: build $(OUTSIDE)
+	signoff sim $(OUTSIDE) header --schematic --corner typ,slow,fast,sf,fs -j 2 --out build/header
+
+# the header and the extracted array held for 1 ms after a power-up, at fast and at fs, both at
+# 1.32 V and 85 C; hold_faults counts hold points with the gate above 10 mV or RDY under 90%
+retention: build $(OUTSIDE)
+	signoff sim $(OUTSIDE) retention --corner fast,fs --at vdd=1.32 -j 2 --out build/retention
+	for corner in fast fs; do log=build/retention/spec/retention/$${corner}_vdd_1.32/run.log; \
+		grep -qx "hold_faults = 0" $$log && grep -qx "rdy_edges = 1" $$log \
+			|| { echo "retention at $$corner: hold faults, a second RDY edge or no figure"; exit 1; }; \
+	done
+
+# the sampled RDY cleared at once: the clock stopped across a sleep with CE high, and PWR_EN
+# falling in a write cycle, each judged by measure/guard.py
+guards: build $(OUTSIDE)
+	signoff sim $(OUTSIDE) guard_clock_stopped guard_power_down --corner typ,slow,fast --samples 2 -j 2 \
+		--out build/guards
+	$(PYTHON) -m measure.guard build/guards/spec/guard_*/*_sample_*
+
+# the harness benches at every corner with two further seeds; the design notes hold the count of
+# runs that stopped
+robustness: build
+	signoff sim $(CONFIG) macro wakeup powerup powerup_repeat --corner typ,slow,fast,sf,fs --samples 2 \
+		--seed 3 -j 8 --out build/robustness
+	grep -l "timestep too small" build/robustness/spec/*/*/run.log | wc -l
 
 clean:
 	rm -rf build

@@ -48,3 +48,24 @@ cq7 Q7 VSS 20f
 xloadrdy ncrdy RDY VDD VSS sg13g2_inv_1
 crdy RDY VSS 10f
 .ends gibkeysram_harness
+
+* the macro's inputs, each through a kit buffer from a bench source
+.subckt gibkeysram_drivers PWR_EN_IN CE_IN WE_IN A0_IN A1_IN A2_IN A3_IN A4_IN D0_IN D1_IN D2_IN D3_IN D4_IN D5_IN D6_IN D7_IN
++ PWR_EN CE WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 VDD VSS
+xdrive_pwr_en PWR_EN PWR_EN_IN VDD VSS sg13g2_buf_2
+xdrive_ce CE CE_IN VDD VSS sg13g2_buf_2
+xdrive_we WE WE_IN VDD VSS sg13g2_buf_2
+xdrive_a0 A0 A0_IN VDD VSS sg13g2_buf_2
+xdrive_a1 A1 A1_IN VDD VSS sg13g2_buf_2
+xdrive_a2 A2 A2_IN VDD VSS sg13g2_buf_2
+xdrive_a3 A3 A3_IN VDD VSS sg13g2_buf_2
+xdrive_a4 A4 A4_IN VDD VSS sg13g2_buf_2
+xdrive_d0 D0 D0_IN VDD VSS sg13g2_buf_2
+xdrive_d1 D1 D1_IN VDD VSS sg13g2_buf_2
+xdrive_d2 D2 D2_IN VDD VSS sg13g2_buf_2
+xdrive_d3 D3 D3_IN VDD VSS sg13g2_buf_2
+xdrive_d4 D4 D4_IN VDD VSS sg13g2_buf_2
+xdrive_d5 D5 D5_IN VDD VSS sg13g2_buf_2
+xdrive_d6 D6 D6_IN VDD VSS sg13g2_buf_2
+xdrive_d7 D7 D7_IN VDD VSS sg13g2_buf_2
+.ends gibkeysram_drivers

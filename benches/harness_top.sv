@@ -4,7 +4,7 @@
 // the logic has advanced by more than one tick as a time reversal
 
 // ports stay non-ANSI with plain wires: the ivlng bridge found no ports on an ANSI header with output reg
-module harness_top(clk, rdy, q, pwr_en, ce, we, a, d, done);
+module harness_top(clk, rdy, q, pwr_en, ce, we, a, d, done, mark);
   input clk;
   input rdy;
   input [7:0] q;
@@ -14,6 +14,7 @@ module harness_top(clk, rdy, q, pwr_en, ce, we, a, d, done);
   output [4:0] a;
   output [7:0] d;
   output done;
+  output mark;
 
   wire clk;
   wire rdy;
@@ -24,6 +25,7 @@ module harness_top(clk, rdy, q, pwr_en, ce, we, a, d, done);
   wire [4:0] a;
   wire [7:0] d;
   wire done;
+  wire mark;
 
   reg rst_n;
   reg wake;
@@ -42,11 +44,12 @@ module harness_top(clk, rdy, q, pwr_en, ce, we, a, d, done);
   reg [4:0] check_addr;
   reg [7:0] check_expected;
   integer read_errors;
-  integer streams;
   integer stream_words;
   integer stream_file;
   integer reads_file;
   reg done_flag;
+  reg mark_flag;
+  reg mark_request;
 
   gibkeysram_seq #(.MIN_OFF(16), .SETTLE(4)) sequencer (
     .clk(clk),
@@ -71,24 +74,20 @@ module harness_top(clk, rdy, q, pwr_en, ce, we, a, d, done);
   );
 
   assign done = done_flag;
+  assign mark = mark_flag;
 
-  // key streams
+  // key stream, and a mark at its first word so that a deck can stop after the first precharge
   always @(posedge clk) begin
     if (key_valid) begin
       $fdisplay(stream_file, "%h", key_byte);
       $fflush(stream_file);
+      if (stream_words == 0) mark_request = 1'b1;
       stream_words = stream_words + 1;
     end
     if (key_done) begin
       $fclose(stream_file);
-      streams = streams + 1;
-      $display("harness: key stream %0d ended with %0d words at %0t", streams, stream_words, $time);
-      stream_words = 0;
-      if (streams == 1) begin
-        stream_file = $fopen("stream2.txt", "w");
-      end else begin
-        done_flag = 1'b1;
-      end
+      $display("harness: key stream ended with %0d words at %0t", stream_words, $time);
+      done_flag = 1'b1;
     end
   end
 
@@ -113,7 +112,16 @@ module harness_top(clk, rdy, q, pwr_en, ce, we, a, d, done);
     end
   endfunction
 
-  task automatic write_pattern(input [7:0] even_word, input [7:0] odd_word);
+  // a mark asked for in one cycle is high for the whole next cycle, from 5 ns after its edge
+  always @(posedge clk) begin
+    #5;
+    mark_flag = mark_request;
+    mark_request = 1'b0;
+  end
+
+  // A[0] picks the column of a pair and A[4:1] the row, so words of ones where A1 xor A0 is 1
+  // give every cell the opposite value of its four neighbours
+  task automatic write_checkerboard(input inverse);
     integer i;
     for (i = 0; i < 32; i = i + 1) begin
       @(posedge clk);
@@ -121,12 +129,14 @@ module harness_top(clk, rdy, q, pwr_en, ce, we, a, d, done);
       host_ce = 1'b1;
       host_we = 1'b1;
       host_addr = i[4:0];
-      host_wdata = i[0] ? odd_word : even_word;
+      host_wdata = (i[1] ^ i[0] ^ inverse) ? 8'hff : 8'h00;
       expected[i] = host_wdata;
     end
+    idle;
+    mark_request = 1'b1;
   endtask
 
-  task automatic read_pattern;
+  task automatic read_all;
     integer i;
     for (i = 0; i < 32; i = i + 1) begin
       @(posedge clk);
@@ -147,9 +157,32 @@ module harness_top(clk, rdy, q, pwr_en, ce, we, a, d, done);
     host_wdata = 8'h00;
   endtask
 
-  // host sequence
+  // the awake start (AWAKE_START) takes the array as a deck's initial conditions leave it:
+  // powered, RDY set and the sequencer passing the host through
+  task automatic start_awake;
+    sequencer.rst_meta = 1'b1;
+    sequencer.rst_sync_n = 1'b1;
+    sequencer.rdy_meta = 1'b1;
+    sequencer.rdy_sync = 1'b1;
+    sequencer.state = sequencer.HOST;
+    sequencer.count = '0;
+    sequencer.off_done = 1'b0;
+    sequencer.pwr_en = 1'b1;
+    sequencer.read_addr = 5'd0;
+    sequencer.issue = 1'b0;
+    sequencer.ready = 1'b1;
+    sequencer.key_done = 1'b0;
+    sequencer.capture_pending = 1'b0;
+    sequencer.capture_addr = 5'd0;
+    sequencer.key_byte = 8'h00;
+    sequencer.key_valid = 1'b0;
+    sequencer.seq_ce = 1'b0;
+    sequencer.seq_a = 5'd0;
+    sequencer.host_owns = 1'b1;
+  endtask
+
   initial begin
-    rst_n = 1'b0;
+    rst_n = 1'b1;
     wake = 1'b0;
     host_ce = 1'b0;
     host_we = 1'b0;
@@ -159,33 +192,42 @@ module harness_top(clk, rdy, q, pwr_en, ce, we, a, d, done);
     check_addr = 5'd0;
     check_expected = 8'h00;
     read_errors = 0;
-    streams = 0;
     stream_words = 0;
     done_flag = 1'b0;
-    stream_file = $fopen("stream1.txt", "w");
-    reads_file = $fopen("reads.txt", "w");
+    mark_flag = 1'b0;
+    mark_request = 1'b0;
+    stream_file = $fopen("stream.txt", "w");
 
-    repeat (2) @(posedge clk);
-    #5;
-    rst_n = 1'b1;
+`ifdef AWAKE_START
     wake = 1'b1;
+    start_awake();
+    reads_file = $fopen("reads.txt", "w");
+    repeat (3) @(posedge clk);
 
-    wait (ready);
-    write_pattern(8'h55, 8'hAA);
-    read_pattern;
-    write_pattern(8'hAA, 8'h55);
-    read_pattern;
+    // checkerboard, then its inverse, each written and read back at all 32 addresses
+    write_checkerboard(1'b0);
+    read_all;
+    write_checkerboard(1'b1);
+    read_all;
     idle;
-
-    // one cycle of sleep: the sequencer must still clear for its whole off time
     @(posedge clk);
     #5;
     $display("harness: %0d wrong bits in 64 reads at %0t", read_errors, $time);
     $fclose(reads_file);
+
+    // one cycle of sleep: the sequencer must still clear for its whole off time
     wake = 1'b0;
     @(posedge clk);
     #5;
     wake = 1'b1;
+`else
+    // from reset: the first power-up and its key stream
+    rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    #5;
+    rst_n = 1'b1;
+    wake = 1'b1;
+`endif
   end
 
 endmodule

@@ -1,9 +1,11 @@
 gibkeysram_header bench: power-up, power-down clear and second power-up into the array
 .include $ROOT/cells/gibkeysram_array.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * lower chgtol so that truncation control covers the small latch nodes. At the default, one
 * long step across the step-done edge left the ready latch at its metastable point.
-.option method=gear rshunt=1e12 chgtol=1e-16
+* trtol=1 holds the step shorter through the detector edges: at the default the fs run stopped
+* with timestep too small just after vok rose.
+.option method=gear rshunt=1e12 chgtol=1e-16 trtol=1
 
 .param ton1=100n toff=1.6u ton2=2.3u tend=3.4u
 
@@ -87,7 +89,7 @@ iread vdda 0 pwl(0 0 1.30u 0 1.301u 300u 1.302u 0 1.32u 0 1.321u 300u 1.322u 0
 
 .control
 save v(pwr_en) v(vdda) v(vdd_hdr) v(vdd_dig) v(rdy) v(clr) i(vhdr)
-save v(xhdr.gate) v(xhdr.step_done) v(xhdr.vok)
+save v(xhdr.gate) v(xhdr.step_done) v(xhdr.step_seen) v(xhdr.vok) v(xhdr.gate_low)
 let row = 0
 while row lt 16
   let col = 0
@@ -185,17 +187,86 @@ let gate_retention_mv = gate_end*1e3
 let clr_low_mv = clr_off*1e3
 let clr_high_mv = clr_on*1e3
 
-* rising edges of rdy in each power-up
-let high = v(rdy) gt half
-let points = length(high)
-let rising = high[1,points-1] gt high[0,points-2]
+* transitions of each detector's output and of rdy in each power-up and in the power-down
+* between them, counted at 20, 50 and 80% of the supply so that a runt shows up as a mismatch
+let step_seen = v(xhdr.step_seen)
+let gate_low = v(xhdr.gate_low)
+let vok = v(xhdr.vok)
+let points = length(time)
 let stamp = time[1,points-1]
-let first = (stamp gt t_en1) * (stamp lt t_off_en)
-let second = stamp gt t_en2
-let edges1 = mean(rising*first)*length(rising)
-let edges2 = mean(rising*second)*length(rising)
-let rdy_edges = (edges1 gt edges2)*edges1 + (edges1 le edges2)*edges2
-let rdy_edges_min = (edges1 lt edges2)*edges1 + (edges1 ge edges2)*edges2
+let first = stamp lt t_off_en
+let down = (stamp ge t_off_en) * (stamp lt t_en2)
+let second = stamp ge t_en2
+foreach label step_seen gate_low vok rdy
+  let s = {$label}
+  let edges1 = 0
+  let edges_down = 0
+  let edges2 = 0
+  let fewest = 1e3
+  foreach fraction 0.2 0.5 0.8
+    let level = $fraction*supply
+    let above = s gt level
+    let change = abs(above[1,points-1] - above[0,points-2])
+    let count1 = mean(change*first)*length(change)
+    let count_down = mean(change*down)*length(change)
+    let count2 = mean(change*second)*length(change)
+    let edges1 = (count1 gt edges1)*count1 + (count1 le edges1)*edges1
+    let edges_down = (count_down gt edges_down)*count_down + (count_down le edges_down)*edges_down
+    let edges2 = (count2 gt edges2)*count2 + (count2 le edges2)*edges2
+    let fewest = (count1 lt fewest)*count1 + (count1 ge fewest)*fewest
+    let fewest = (count2 lt fewest)*count2 + (count2 ge fewest)*fewest
+  end
+
+  * time of the edge from pwr_en rise, and its 20 to 80% rise time
+  let level20 = 0.2*supply
+  let level80 = 0.8*supply
+  let mid1_{$label} = 1
+  let mid2_{$label} = 1
+  let low1_{$label} = 0
+  let high1_{$label} = 1
+  let low2_{$label} = 0
+  let high2_{$label} = 1
+  meas tran mid1_{$label} when s=$&half rise=1
+  meas tran low1_{$label} when s=$&level20 rise=1
+  meas tran high1_{$label} when s=$&level80 rise=1
+  meas tran mid2_{$label} when s=$&half rise=1 td=$&t_en2
+  meas tran low2_{$label} when s=$&level20 rise=1 td=$&t_en2
+  meas tran high2_{$label} when s=$&level80 rise=1 td=$&t_en2
+  let at1 = (mid1_{$label} - t_en1)*1e9
+  let at2 = (mid2_{$label} - t_en2)*1e9
+  let rise1 = (high1_{$label} - low1_{$label})*1e9
+  let rise2 = (high2_{$label} - low2_{$label})*1e9
+  let rise = (rise1 gt rise2)*rise1 + (rise1 le rise2)*rise2
+  echo "edges1_{$label} = $&edges1"
+  echo "edges2_{$label} = $&edges2"
+  echo "edges_down_{$label} = $&edges_down"
+  echo "edges_min_{$label} = $&fewest"
+  echo "t1_{$label}_ns = $&at1"
+  echo "t2_{$label}_ns = $&at2"
+  echo "rise_{$label}_ns = $&rise"
+end
+
+* rdy after the later of its two set inputs, so negative if the latch set before its inputs did
+let later1 = (mid1_gate_low gt mid1_vok)*mid1_gate_low + (mid1_gate_low le mid1_vok)*mid1_vok
+let later2 = (mid2_gate_low gt mid2_vok)*mid2_gate_low + (mid2_gate_low le mid2_vok)*mid2_vok
+let lag1 = mid1_rdy - later1
+let lag2 = mid2_rdy - later2
+let rdy_lag_ns = ((lag1 lt lag2)*lag1 + (lag1 ge lag2)*lag2)*1e9
+echo "rdy_lag_ns = $&rdy_lag_ns"
+
+* gate and vdda where their detectors trip in the first power-up
+let t_gate_trip = 1
+let t_vdda_trip = 1
+let gate_trip = 1
+let vdda_trip = 0
+meas tran t_gate_trip when gate_low=$&half rise=1
+meas tran t_vdda_trip when vok=$&half rise=1
+meas tran gate_trip find v(xhdr.gate) at=$&t_gate_trip
+meas tran vdda_trip find v(vdda) at=$&t_vdda_trip
+let gate_trip_mv = gate_trip*1e3
+let vdda_trip_pct = vdda_trip/supply*100
+echo "gate_trip_mv = $&gate_trip_mv"
+echo "vdda_trip_pct = $&vdda_trip_pct"
 
 echo "t_wake_ns = $&t_wake_ns"
 echo "t_wake2_ns = $&t_wake2_ns"
@@ -205,8 +276,6 @@ echo "t_clamp_ns = $&t_clamp_ns"
 echo "t_vdda_ns = $&t_vdda_ns"
 echo "t_cells_ns = $&t_cells_ns"
 echo "rdy_margin_ns = $&rdy_margin_ns"
-echo "rdy_edges = $&rdy_edges"
-echo "rdy_edges_min = $&rdy_edges_min"
 echo "vdda_droop_mv = $&vdda_droop_mv"
 echo "i_vdd_retention_na = $&i_vdd_retention_na"
 echo "gate_retention_mv = $&gate_retention_mv"

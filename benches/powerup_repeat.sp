@@ -17,22 +17,8 @@ xh clock_source clk pwr_en ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 q0 q1 q2
 * powered with data, off from 5 ns to 325 ns, then on
 vpwr spwr 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 325n 0 325.1n {vdd})
 vlow slow 0 0
-xpwr_endrive pwr_en spwr vdd 0 sg13g2_buf_2
-xcedrive ce slow vdd 0 sg13g2_buf_2
-xwedrive we slow vdd 0 sg13g2_buf_2
-xa0drive a0 slow vdd 0 sg13g2_buf_2
-xa1drive a1 slow vdd 0 sg13g2_buf_2
-xa2drive a2 slow vdd 0 sg13g2_buf_2
-xa3drive a3 slow vdd 0 sg13g2_buf_2
-xa4drive a4 slow vdd 0 sg13g2_buf_2
-xd0drive d0 slow vdd 0 sg13g2_buf_2
-xd1drive d1 slow vdd 0 sg13g2_buf_2
-xd2drive d2 slow vdd 0 sg13g2_buf_2
-xd3drive d3 slow vdd 0 sg13g2_buf_2
-xd4drive d4 slow vdd 0 sg13g2_buf_2
-xd5drive d5 slow vdd 0 sg13g2_buf_2
-xd6drive d6 slow vdd 0 sg13g2_buf_2
-xd7drive d7 slow vdd 0 sg13g2_buf_2
+xdrive spwr slow slow slow slow slow slow slow slow slow slow slow slow slow slow slow slow
++ pwr_en ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 gibkeysram_drivers
 
 * stored data, with the array supply up and the switch on; the run starts from these values
 * (uic) because an operating point with them takes longer than the transient

@@ -29,22 +29,8 @@ vaddr saddr 0 pulse(0 {vdd} {first+25n} 100p 100p 19.9n 40n)
 vdeven sdeven 0 pwl(0 0 {first+5n} 0 {first+5.1n} {vdd} {first+25n} {vdd} {first+25.1n} 0)
 vdodd sdodd 0 pwl(0 0 {first+25n} 0 {first+25.1n} {vdd} {first+45n} {vdd} {first+45.1n} 0)
 vlow slow 0 0
-xpwr_endrive pwr_en spwr vdd 0 sg13g2_buf_2
-xcedrive ce sce vdd 0 sg13g2_buf_2
-xwedrive we swe vdd 0 sg13g2_buf_2
-xa0drive a0 saddr vdd 0 sg13g2_buf_2
-xa1drive a1 slow vdd 0 sg13g2_buf_2
-xa2drive a2 slow vdd 0 sg13g2_buf_2
-xa3drive a3 slow vdd 0 sg13g2_buf_2
-xa4drive a4 slow vdd 0 sg13g2_buf_2
-xd0drive d0 sdeven vdd 0 sg13g2_buf_2
-xd1drive d1 sdodd vdd 0 sg13g2_buf_2
-xd2drive d2 sdeven vdd 0 sg13g2_buf_2
-xd3drive d3 sdodd vdd 0 sg13g2_buf_2
-xd4drive d4 sdeven vdd 0 sg13g2_buf_2
-xd5drive d5 sdodd vdd 0 sg13g2_buf_2
-xd6drive d6 sdeven vdd 0 sg13g2_buf_2
-xd7drive d7 sdodd vdd 0 sg13g2_buf_2
+xdrive spwr sce swe saddr slow slow slow slow sdeven sdodd sdeven sdodd sdeven sdodd sdeven sdodd
++ pwr_en ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 gibkeysram_drivers
 
 .option method=gear
 

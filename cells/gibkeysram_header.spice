@@ -46,9 +46,14 @@ XSTE GATE STEP_EN STEP_TAIL VSS sg13_lv_nmos w=1u l=0.13u
 XREPEN REPLICA_SOURCE STEP_DONE VDD VDD sg13_lv_pmos w=4u l=0.13u
 XREP DET GATE REPLICA_SOURCE VDD sg13_lv_pmos w=20u l=0.13u ng=2
 XDETS DET BIAS VSS VSS sg13_lv_nmos w=0.3u l=1u
-XDETR DET BIAS_EN_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XDETR DET EN_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XDTBN DET_B DET VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XDTBP DET_B DET VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+* keeper: det snaps high once det_b starts to fall and stays there until pwr_en falls, so
+* the step latch sees one edge however slowly the replica current grows
+* 0.3u: far stronger than the 0.3/1 sink, so the sink can never pull det back
+XDTK1 DET_M EN_B VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XDTK2 DET DET_B DET_M VDD sg13_lv_pmos w=0.3u l=0.13u
 XDTN STEP_SEEN DET_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XDTP STEP_SEEN DET_B VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
@@ -79,10 +84,20 @@ XSNS SENSE VX VDDA VDDA sg13_lv_pmos w=4u l=0.5u
 * two units, half the diode current
 XSNSS SENSE BIAS VSS VSS sg13_lv_nmos w=2u l=1u
 XSNSR SENSE BIAS_EN_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XVOKBN VOK_B SENSE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XVOKBP VOK_B SENSE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XVOKN VOK VOK_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XVOKP VOK VOK_B VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+
+* vok latch, set by sense, reset while pwr_en is low
+* sense creeps up with vdda, so the latch's own feedback gives the one edge, and vok stays up
+* when sense drops at ready. sense is not held high, because its off sinks would then leak.
+XVOKBN1 VOK_B SENSE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XVOKBN2 VOK_B VOK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* 1.2u: the stack of two pulls up about like the single 0.6u of a plain inverter, so sense trips
+* it within 35 mv of where a plain inverter would switch
+XVOKBP1 VOK_BM VOK VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XVOKBP2 VOK_B SENSE VOK_BM VDD sg13_lv_pmos w=1.2u l=0.13u
+XVOKN1 VOK VOK_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XVOKN2 VOK EN_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XVOKP1 VOK_M EN_B VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XVOKP2 VOK VOK_B VOK_M VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * gate clamp on vok or ready
 * weak enough that the switch recharges vdda while the gate falls through the miller cap
@@ -100,6 +115,11 @@ XGDN GATE_DOWN GATE VSS VSS sg13_lv_nmos w=1u l=0.13u
 XGDP GATE_DOWN GATE VDD VDD sg13_lv_pmos w=0.15u l=2u
 XGDBN GATE_DOWN_B GATE_DOWN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XGDBP GATE_DOWN_B GATE_DOWN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+* keeper: gate_down snaps high once gate_down_b starts to fall, so the slow gate gives one
+* edge, and the gate must climb back about 0.2 v above the trip to undo it
+* 0.3u: far stronger than the 0.15/2 pull-up, well below the 1u pull-down at full drive
+XGDK1 GATE_DOWN_M EN_B VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XGDK2 GATE_DOWN GATE_DOWN_B GATE_DOWN_M VDD sg13_lv_pmos w=0.3u l=0.13u
 XGLN GATE_LOW GATE_DOWN_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XGLP GATE_LOW GATE_DOWN_B VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 

@@ -1,4 +1,4 @@
-"""Errors of the macro bench: host reads, and the second key stream against the cell nodes."""
+"""Errors of the macro bench: host reads, the cells after each write pass, and the key stream."""
 import os
 import sys
 
@@ -70,6 +70,30 @@ def cell_states(path):
     return grid
 
 
+def pass_states(path):
+    """Three grids of v(q) - v(qb): after the first and the second write pass, and at the end."""
+    rows, columns, first, second, last = read_columns(path, 5)
+    grids = [np.full((16, 16), np.nan) for _ in range(3)]
+    for index, (row, column) in enumerate(zip(rows, columns)):
+        for grid, states in zip(grids, (first, second, last)):
+            grid[int(row), int(column)] = states[index]
+    if len(rows) != 256 or any(np.isnan(grid).any() for grid in grids):
+        raise ValueError(f"{path}: 256 distinct cells expected")
+    return grids
+
+
+def checkerboard(inverse):
+    """Cell bits of the written pattern: words of ones where A1 xor A0 is 1, or the inverse."""
+    row, column = np.indices((16, 16))
+    return ((row & 1) ^ (column & 1) ^ int(inverse)).astype(int)
+
+
+def write_errors(states, inverse, supply):
+    """Cells that differ from the written pattern or are not split by half the supply."""
+    resolved = np.abs(states) >= 0.5 * supply
+    return int(np.sum(((states > 0).astype(int) != checkerboard(inverse)) | ~resolved))
+
+
 def stream_bits(words):
     """Bit of each cell from a stream: word a holds row a >> 1, columns 2 b + (a & 1)."""
     grid = np.full((16, 16), -1)
@@ -112,20 +136,18 @@ def main(argv):
     path = lambda name: os.path.join(folder, name)
 
     wrong_reads = read_errors(path("reads.txt"))
-    states = cell_states(path("cells.txt"))
-    first = read_hex_lines(path("stream1.txt"), WORDS)
-    second = read_hex_lines(path("stream2.txt"), WORDS)
-    wrong_stream = stream_errors(second, states, supply)
-    repeat = int(np.sum(stream_bits(first) != stream_bits(second)))
+    first, second, last = pass_states(path("cells.txt"))
+    wrong_writes = write_errors(first, False, supply) + write_errors(second, True, supply)
+    wrong_stream = stream_errors(read_hex_lines(path("stream.txt"), WORDS), last, supply)
 
     time, waves = read_waves(path("macro_waves.txt"), ["split", "sae", "rdy", "pwr_en"])
     split, fires = worst_split(time, waves["split"], waves["sae"], supply)
     edges, powerups = rdy_edges(time, waves["rdy"], waves["pwr_en"], supply)
 
     print(f"read_errors = {wrong_reads}")
+    print(f"write_errors = {wrong_writes}")
     print(f"stream_errors = {wrong_stream}")
-    print(f"errors = {wrong_reads + wrong_stream}")
-    print(f"repeat_flips = {repeat}")
+    print(f"errors = {wrong_reads + wrong_writes + wrong_stream}")
     print(f"split_mv = {split * 1000:.1f}")
     print(f"sense_events = {fires}")
     print(f"rdy_edges = {edges}")

@@ -21,7 +21,17 @@ def compare(enroll, point, enroll_supply, point_supply):
     }
 
 
+def differing_cells(first, second):
+    """Cells whose sign differs between two runs of the same draw and point."""
+    return int(np.sum((first > 0) != (second > 0)))
+
+
 def main(argv):
+    if len(argv) == 4 and argv[1] == "--differ":
+        count = differing_cells(cell_states(argv[2]), cell_states(argv[3]))
+        print(f"differing_cells = {count}")
+        return
+
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     point_supply = float(os.environ["SIGNOFF_VDD"]) if len(argv) < 3 else float(argv[2])
     enroll = cell_states(os.path.join(folder, "enroll.txt"))

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from measure.macro import cell_states, read_errors, read_hex_lines, rdy_edges, stream_bits, stream_errors, worst_split
+from measure.macro import (cell_states, checkerboard, pass_states, read_errors, read_hex_lines, rdy_edges, stream_bits,
+                           stream_errors, worst_split, write_errors)
 
 
 def test_read_errors_count_wrong_bits():
@@ -30,22 +31,49 @@ def test_stream_maps_address_and_bit_to_cell():
 
 
 def test_stream_matches_its_cells():
-    states = cell_states(CASES / "cells_checker.txt")
+    last = pass_states(CASES / "cells_passes.txt")[2]
     words = read_hex_lines(CASES / "stream_checker.txt", 32)
-    assert stream_errors(words, states, 1.2) == 0
+    assert stream_errors(words, last, 1.2) == 0
 
 
 def test_stream_flags_flipped_and_unresolved_cells():
-    states = cell_states(CASES / "cells_checker.txt")
+    last = pass_states(CASES / "cells_passes.txt")[2]
     words = read_hex_lines(CASES / "stream_checker.txt", 32)
-    states[0, 0] = -states[0, 0]
-    states[4, 9] = 0.2
-    assert stream_errors(words, states, 1.2) == 2
+    last[0, 0] = -last[0, 0]
+    last[4, 9] = 0.2
+    assert stream_errors(words, last, 1.2) == 2
+
+
+def test_checkerboard_differs_from_its_four_neighbours():
+    grid = checkerboard(False)
+    assert grid[0, 0] == 0 and grid[0, 1] == 1 and grid[1, 0] == 1 and grid[1, 1] == 0
+    assert np.all(grid[:, 1:] != grid[:, :-1]) and np.all(grid[1:, :] != grid[:-1, :])
+    assert np.all(checkerboard(True) == 1 - grid)
+
+
+def test_write_passes_match_their_patterns():
+    first, second, _ = pass_states(CASES / "cells_passes.txt")
+    assert write_errors(first, False, 1.2) == 0
+    assert write_errors(second, True, 1.2) == 0
+    # each pass set against the other pattern is wrong in every cell
+    assert write_errors(first, True, 1.2) == 256
+    assert write_errors(second, False, 1.2) == 256
+
+
+def test_write_to_wrong_row_and_weak_cell_count():
+    first, _, _ = pass_states(CASES / "cells_passes.txt")
+    first[3, :] = first[2, :]
+    first[9, 9] = 0.4 * first[9, 9]
+    assert write_errors(first, False, 1.2) == 17
 
 
 def test_bad_cells_or_stream_fail():
     with pytest.raises(ValueError):
         cell_states(CASES / "cells_missing.txt")
+    with pytest.raises(ValueError):
+        pass_states(CASES / "cells_passes_missing.txt")
+    with pytest.raises(ValueError):
+        pass_states(CASES / "cells_passes_short_row.txt")
     with pytest.raises(ValueError):
         read_hex_lines(CASES / "stream_garbled.txt", 32)
     with pytest.raises(ValueError):

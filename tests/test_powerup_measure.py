@@ -33,3 +33,17 @@ def test_unresolved_cells_are_counted_at_each_supply():
     point[0, 0] = 0.5
     assert compare(enroll, point, 1.2, 1.08)["unresolved"] == 1
     assert compare(enroll, point, 1.2, 0.9)["unresolved"] == 0
+
+
+def test_differing_cells_between_two_runs(capsys):
+    from measure.powerup import differing_cells, main
+    first = cell_states(CASES / "cells_checker.txt")
+    second = first.copy()
+    second[2, 3] = -second[2, 3]
+    second[7, 0] = -0.01 * second[7, 0]
+    assert differing_cells(first, second) == 2
+    assert differing_cells(second, first) == 2
+    main(["powerup", "--differ", str(CASES / "cells_checker.txt"), str(CASES / "cells_checker.txt")])
+    assert "differing_cells = 0" in capsys.readouterr().out
+    with pytest.raises(ValueError):
+        main(["powerup", "--differ", str(CASES / "cells_checker.txt"), str(CASES / "cells_missing.txt")])

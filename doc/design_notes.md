@@ -1,7 +1,8 @@
 # Design notes
 
 Each entry is a failure met while building the macro, with its cause and the fix. Figures name
-the run that gave them; every figure here is from the schematic (no layout is drawn yet).
+the run that gave them. Runs before the CI run of 6636793 simulated the array's schematic, and
+that run and later ones its extracted layout, unless an entry says otherwise.
 
 ## HOLD had the wrong polarity
 
@@ -215,23 +216,49 @@ below 0.5 was tried only at typical, before the start from zero) and a short ste
 array is powering, for example from breakpoints that the logic raises between PWR_EN rising and
 RDY.
 
-## Inverted reads at the fast corner in the macro bench
+## Reads at the fast corner took the next word
 
-In the macro runs at fast (both seeds), every host read returned the other checkerboard word
-(0xaa where 0x55 was written and 0x55 where 0xaa was), while the read bench at fast reads its
-pattern without error (t_access 0.822 ns). The data of the CI run of 2f69076 show a shift by
-one word: at fast the second key stream differs from the cell nodes in 133 and 114 bits as
-streamed, and in 0 of 248 bits when each streamed word is set against the cells of the next
-address; at typ seed 2 and fs seed 1 it matches as streamed (0 bits) and differs by 129 and 131
-shifted. The likely cause: the logic in the co-simulation keeps whole-nanosecond time (see "Time reversal reported by the logic co-simulation"), so a Q edge that comes less than
-about 1 ns after the CLK edge reaches the logic in the same tick as that CLK edge, and the flops
-that sample Q at that edge (the harness's read check and the sequencer's stream) take the next
-word instead of the one read. At typical CLK to Q is 1.14 ns and the reads are right. In silicon
-the sampling flop holds the old Q, since Q changes 0.8 ns after CLK. The fix, not made yet, is a
-delay of about 2 ns in the bridges that carry Q into the logic, so that a Q edge always reaches
-the logic after the CLK edge that launched it, and a run at fast to show it. Any change to the
-harness also moves the timepoints of the power-up race in every harness bench, so it comes with a
-whole CI run.
+In the macro runs at fast (both seeds), every host read returned the other checkerboard word,
+while the read bench at fast read its pattern without error (t_access 0.822 ns). The data of the
+CI run of 2f69076 showed a shift by one word: at fast the key stream differed from the cell nodes
+in 133 and 114 bits as streamed, and in 0 of 248 bits when each streamed word was set against the
+cells of the next address. The logic in the co-simulation keeps whole-nanosecond time (see "Time
+reversal reported by the logic co-simulation"), so a Q edge less than 1 ns after the CLK edge
+reached it in the same tick as that edge, and the flops that sample Q at that edge (the harness's
+read check and the sequencer's key capture) took the new word instead of the old one. In silicon
+the sampling flop's hold keeps the old word, since Q changes 0.8 ns after CLK. The Q bits now
+enter the logic through their own bridge with a 2 ns delay (benches/harness_digital.spice), so a
+Q edge always arrives in a later tick than the CLK edge that launched it, and still 16 ns before
+the edge that samples it at the slowest access (1.9 ns).
+
+## The checkerboard was column stripes
+
+With A[0] choosing the column of each pair, 0x55 at even and 0xAA at odd addresses wrote the same
+data into every row, so a fault on A1 to A4 would have read back right. The macro bench now writes
+0xFF where A1 xor A0 is 1 and 0x00 elsewhere, so every cell differs from its four neighbours, then
+the inverse, and reads each back at all 32 addresses. After each write pass the harness raises a
+mark, and the deck takes every cell's split at the mark's fall; the post script counts as errors
+the cells that differ from the pattern or are split by less than half the supply, beside the read
+and stream errors.
+
+## Macro bench: one power-up, from an awake start
+
+The macro bench first ran from reset: a first power-up and key stream, 128 host accesses, a sleep
+and a second power-up and stream, about 5.3 us and 49000 timepoints. The first power-up and
+stream took about a fifth of the timepoints and repeated what the wake-up bench and the demo
+show. The bench now starts awake, as the read bench does: the array powered with a checkerboard
+stored by initial conditions, the header's RDY latch set, and the harness (built with
+AWAKE_START) setting the sequencer's registers to pass the host through. The first write pass
+inverts every stored cell, and the one power-up, after the sleep, follows stored data.
+
+The first awake run cleared half the array in its first nanoseconds. The logic's outputs start
+low and take their first values about 2 ns into the run, so PWR_EN fell for 2 ns, the header
+reset its RDY latch and cleared the array, and the cells raced again with the wordlines down.
+A kit OR gate in the deck now holds PWR_EN high for the first 5 ns, and the header's enable node
+starts high with the rest of its initial conditions.
+
+The key-stream check of the second power-up against a first one (repeat_flips) went with the
+first power-up; the clear is shown by the powerup_repeat bench.
 
 ## Array layout: dummy devices that LVS keeps
 
