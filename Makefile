@@ -68,9 +68,10 @@ demo: build $(OUTSIDE)
 # the power-up response of the powerup bench against a tighter run of the same draw and point,
 # at three corners; the design notes hold the differing cells
 CONVERGENCE_CORNERS := typ slow fast
+CONVERGENCE_JOBS ?= 4
 convergence: build $(OUTSIDE)
 	signoff sim $(OUTSIDE) powerup powerup_reference --corner typ,slow,fast --at temp=85 --at vdd=1.32 \
-		--samples 2 -j 8 --out build/convergence
+		--samples 2 -j $(CONVERGENCE_JOBS) --out build/convergence
 	for corner in $(CONVERGENCE_CORNERS); do for sample in 1 2; do \
 		run=$${corner}_temp_85_vdd_1.32_sample_$$sample; \
 		printf '%s ' $$run; \

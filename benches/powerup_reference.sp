@@ -14,7 +14,7 @@ xh clock_source clk pwr_en ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 q0 q1 q2
 * PWR_EN rises at 20 ns, once the header's gate is up from the zero start; no access
 vpwr spwr 0 pwl(0 0 20n 0 20.1n {vdd})
 vlow slow 0 0
-xdrive spwr slow slow slow slow slow slow slow slow slow slow slow slow slow slow slow slow
+xdrive spwr slow slow slow slow slow slow slow slow slow slow slow slow slow slow slow
 + pwr_en ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 gibkeysram_drivers
 
 * thermometer: a diode-connected device on 1 uA shows which temperature each run had

@@ -17,7 +17,7 @@ xh clock_source clk pwr_en ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 q0 q1 q2
 * powered with data, off from 5 ns to 325 ns, then on
 vpwr spwr 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 325n 0 325.1n {vdd})
 vlow slow 0 0
-xdrive spwr slow slow slow slow slow slow slow slow slow slow slow slow slow slow slow slow
+xdrive spwr slow slow slow slow slow slow slow slow slow slow slow slow slow slow slow
 + pwr_en ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 gibkeysram_drivers
 
 * stored data, with the array supply up and the switch on; the run starts from these values
