@@ -5,7 +5,7 @@ include Makefile.cosim
 
 CONFIGS := signoff/gibkeysram_array.toml signoff/gibkeysram.toml
 
-.PHONY: all build layout lumped rules plots check-generated unit test demo convergence timing header retention guards robustness clean
+.PHONY: all build layout lumped rules plots check-generated unit test demo convergence timing header retention guards crossings robustness clean
 
 all: build
 
@@ -73,7 +73,7 @@ convergence: build $(OUTSIDE)
 	signoff sim $(OUTSIDE) powerup powerup_reference --corner typ,slow,fast --at temp=85 --at vdd=1.32 \
 		--samples 2 -j $(CONVERGENCE_JOBS) --out build/convergence
 	for corner in $(CONVERGENCE_CORNERS); do for sample in 1 2; do \
-		run=$${corner}_temp_85_vdd_1.32_sample_$$sample; \
+		run=$${corner}_temp_85.0_vdd_1.32_sample_$$sample; \
 		printf '%s ' $$run; \
 		$(PYTHON) -m measure.powerup --differ build/convergence/spec/powerup/$$run/point.txt \
 			build/convergence/spec/powerup_reference/$$run/point.txt || exit 1; \
@@ -107,6 +107,14 @@ guards: build $(OUTSIDE)
 	signoff sim $(OUTSIDE) guard_clock_stopped guard_power_down --corner typ,slow,fast --samples 2 -j 2 \
 		--out build/guards
 	$(PYTHON) -m measure.guard build/guards/spec/guard_*/*_sample_*
+
+# each block's shortest bench at the crossings of the ranges, with the passives against the
+# transistors (corners cross_slow_cold and cross_fast_hot of signoff/gibkeysram.toml)
+crossings: build $(OUTSIDE)
+	signoff sim $(CONFIG) snm write leak read --corner cross_slow_cold,cross_fast_hot --samples 4 -j 4 \
+		--out build/crossings
+	signoff sim $(OUTSIDE) header --schematic --corner cross_slow_cold,cross_fast_hot -j 2 \
+		--out build/crossings_header
 
 # the harness benches at every corner with two further seeds; the design notes hold the count of
 # runs that stopped

@@ -1,6 +1,6 @@
 gibkeysram power-up response, tight reference
-* the first analysis of the powerup bench, at the row's temperature and supply, with a tenth of
-* its relative tolerance and a fifth of its step cap, to show the bench's response converged
+* the first analysis of the powerup bench, at the row's temperature and supply, with a fifth of
+* its relative tolerance and of its step cap, to show the bench's response converged
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/cells/gibkeysram.spice

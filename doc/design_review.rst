@@ -21,8 +21,9 @@ not built yet, the row says so, and the part stands on the pending list (signoff
      - The header steps its gate quickly to about VDD - abs(Vtp), starves only the plateau and
        clamps the gate to VSS once VDDA passes about 95% of VDD (cells/gibkeysram_header.spice).
      - The wakeup bench prints t_step_ns, t_plateau_ns, t_clamp_ns and rdy_margin_ns beside
-       t_wake_ns at every corner (row wakeup). The crossings run (slow and cold, fast and hot, both
-       at 1.08 V) is not built yet.
+       t_wake_ns at every corner (row wakeup). The header's own bench
+       (``make header``) prints the same phases at every corner, and ``make crossings`` runs it
+       with the bias resistor against the transistors (design notes, crossings of the ranges).
    * - B2
      - The locked rows need about 300 simulations, and a whole-macro run over several microseconds
        could take 40 min, far over a 30 min CI.
@@ -35,7 +36,8 @@ not built yet, the row says so, and the part stands on the pending list (signoff
        function rows alone take about 600 core minutes and CI takes well over 60 min on eight
        cores. The profile and what was tried are in the design notes. The extracted array adds
        about 20% to every harness bench (with the coupling between unjoined nets split to VSS;
-       about 60% without), also in the design notes.
+       about 60% without), also in the design notes. The macro bench now starts awake and has
+       one power-up (37192 timepoints at typical against 48887), see V10.
    * - B3
      - The 15% flip limit alone does not make a usable key after BCH[255,21,111].
      - serious
@@ -71,8 +73,10 @@ not built yet, the row says so, and the part stands on the pending list (signoff
      - moderate
      - HOLD (CLR or not RDY) keeps every bitline at VSS until RDY whatever CLK does. The macro,
        wakeup and powerup benches share one harness with the control block and a running clock.
-     - The macro bench checks the streamed bits against the cell nodes. The clock-stopped
-       power-up run is not built yet.
+     - The macro bench checks the streamed bits against the cell nodes. The guard bench with
+       the clock stopped across a sleep (``make guards``, benches/guard_clock_stopped.sp) shows no
+       wordline in the race; the powerup bench with CLK stopped against CLK running is not built
+       yet.
    * - O3
      - Timing each Q bit to its own final level passes a read that returns wrong data.
      - moderate
@@ -87,7 +91,8 @@ not built yet, the row says so, and the part stands on the pending list (signoff
        block samples RDY at CLK rise. The sequencer synchronises RDY in two flops and runs inside
        the macro's ngspice run through d_cosim with Icarus.
      - The macro bench prints rdy_edges and compares the streamed bits with the cell nodes. The
-       run with CE held high across the RDY edge is not built yet.
+       guard bench with the clock stopped (``make guards``) holds CE high across the RDY edge, and
+       the first wordline rises at the second clock rise after RDY (t_first_wl_ns).
    * - L2
      - A model built from the mismatch spread alone predicts no noise-free flips.
      - serious
@@ -98,8 +103,10 @@ not built yet, the row says so, and the part stands on the pending list (signoff
      - After RDY the header gate is held by nothing but off devices and drifts up in retention.
      - moderate
      - The latched RDY drives a clamp that holds the gate at VSS until PWR_EN falls.
-     - The header bench (benches/header.sp) prints the gate voltage after RDY. The 1 ms retention
-       run at fast and fs is not built yet.
+     - The header bench (benches/header.sp) prints the gate voltage after RDY. ``make retention``
+       holds the header and the extracted array for 1 ms at fast and fs (1.32 V, 85 C): the gate
+       stayed within 0.20 mV of VSS and RDY at 100% of VDD, and the target fails on any hold
+       fault.
    * - R1
      - A short power-off can end the clear before VDDA and the cells reach 0 V, and a sequencer
        that takes a stale synchronised RDY streams an old byte 32 times.
@@ -107,8 +114,9 @@ not built yet, the row says so, and the part stands on the pending list (signoff
      - The sequencer holds PWR_EN low for at least 16 cycles (320 ns at 50 MHz), also after its
        reset, and until its synchronised RDY is low. The macro bench powers down through the
        sequencer.
-     - Row function_typ, met on both seeds in the CI run of 6636793. The minimum
-       PWR_EN low time simulated at every corner is not built yet.
+     - Row function_typ, met on both seeds in the CI run of 6636793. The header bench
+       (``make header``) clears the array within 3.9 to 6.9 ns of PWR_EN falling at all five
+       corners, against the 320 ns minimum low time.
    * - R2
      - If the clear fails, the cells come back with the last data written, and no bench sees it.
      - serious
@@ -117,8 +125,8 @@ not built yet, the row says so, and the part stands on the pending list (signoff
        flip.
      - Bench powerup_repeat, row powerup_clear (at most 0% at typical, two seeds). On the
        schematic one cell of 256 differed at seed 2; on the extracted array both seeds gave 0%
-       in the CI run of 6636793, so the row is met. The macro bench's two power-ups differ in 8 bits at typical seed 2
-       and 3 at fs seed 1, also listed (powerup_history).
+       in the CI run of 6636793, so the row is met. The macro bench now has one power-up,
+       after stored data, and checks its stream against the cell nodes.
    * - R3
      - The macro bench moves A and D a quarter cycle after the edge, so a hold time longer than
        the sequencer's launch delay is never seen, and the sequencer's flow does not know the
@@ -126,68 +134,81 @@ not built yet, the row says so, and the part stands on the pending list (signoff
      - serious
      - The macro's setup, hold and clock-to-Q times are to be measured at every corner and used
        as the input and output delays in the sequencer's OpenROAD constraints.
-     - Not built yet: the measurement and the sequencer's flow.
+     - ``make timing`` measures setup and hold of each input group on the control block and
+       clock-to-Q on the whole macro at every corner (design notes and README). The sequencer's
+       flow is not built yet.
    * - V1
      - In the macro bench at fast every read returns the next word, because the logic in the
        co-simulation sees a Q edge less than 1 ns after CLK in the same tick as that edge.
      - serious
-     - The logic's sampling of Q is to be made independent of that tick.
-     - Not built yet. Test: both fast macro seeds with 0 errors (row function_all, pending).
+     - Q enters the logic through its own bridge 2 ns late, so a Q edge always reaches the logic
+       in a later tick than the CLK edge that launched it (benches/harness_digital.spice).
+     - Both fast macro seeds with 0 errors (row function_all, pending until every corner meets
+       it).
    * - V2
      - The checkerboard written by the macro bench is column stripes, so a fault on A1 to A4
        reads back right.
      - serious
-     - Every cell is to differ from its four neighbours, then the inverse, with the cell nodes
-       checked after each write pass.
-     - Not built yet (macro bench).
+     - 0xFF where A1 xor A0 is 1, else 0x00, then the inverse, so every cell differs from its
+       four neighbours; the cell nodes are taken after each write pass.
+     - Macro bench: write_errors counts the cells that differ from each pass's pattern, beside
+       the read and stream errors (tests/test_macro_measure.py has a write to the wrong row).
+       Typical seed 1 gave 0 errors in a scratch run of the working tree before 1a53304.
    * - V3
      - The sampled RDY falls only on a clock edge, so a stopped clock or a power-down in
        mid-access can open a wordline in the race or while CLR holds every wordline high.
      - serious
-     - The sampled RDY is to be cleared at once by RDY or CLR, and the write drivers held off
-       while HOLD.
-     - Not built yet: a bench of each case.
+     - The three RDY sampling latches are cleared while HOLD is set, and WEN is gated by HOLD.
+     - ``make guards``: guard_clock_stopped (wordline in the race under 0.6 mV, against 1.22 V
+       with the old control block) and guard_power_down (WEN off 0.3 to 0.7 ns after PWR_EN
+       falls, against 8.3 ns), typ, slow and fast, judged by measure/guard.py.
    * - V4
      - Retention leakage is over the limit at fast, because precharged bitlines put the supply
        across one access device of every cell.
      - serious
-     - No precharge while idle.
-     - Not built yet. The leak bench (row retention_leak) and the drawn array's own bench
-       (gibkeysram_array, row array_retention_leak) hold the bitlines as the periphery now leaves
-       them and read 359.0 nA at fast on the extracted array; both rows are pending.
+     - The bitlines are precharged only in the CLK low phase ahead of an access (CE high) and
+       float when idle.
+     - The leak bench (row retention_leak) and the drawn array's own bench (row
+       array_retention_leak) hold the array as the macro leaves it when idle: 274.0 and
+       276.4 nA at fast on the extracted array, against 300 nA.
    * - V5
      - One cell at seed 2 of powerup_repeat, and 8 bits between the macro bench's two power-ups,
        show the clear not clean.
      - moderate
-     - Find the cause once the response is converged, or print each differing cell's decision
-       margin.
-     - Not built yet. powerup_repeat at every corner is not run; at typical on the extracted
-       array both seeds gave 0% in the CI run of 6636793 (row powerup_clear).
+     - Not found yet. The macro bench now has one power-up after stored data, checked against
+       the cell nodes; powerup_repeat gave 0% on both typical seeds on the extracted array.
+     - powerup_repeat at every corner is not run yet (pending powerup_history).
    * - V6
      - The gate-low detector feeds the RDY latch through a chain in its high-gain region.
      - serious
-     - One clean edge per detector.
-     - Not built yet: the header bench showing one transition of each detector at every corner.
+     - Each detector has positive feedback (keepers on GATE_DOWN and DET, a NOR latch for VOK)
+       and gives one edge until PWR_EN falls. At the old settings part of the finding was the
+       integration jumping the READY latch (design notes).
+     - ``make header``: one transition of STEP_SEEN, GATE_LOW, VOK and RDY per power-up at all
+       five corners, with its time.
    * - V7
      - The replica uses 0.20/0.15 um stacks against the cell's 0.15/0.13 um access devices.
      - moderate
-     - Copy the cell, or say why not.
-     - Not built yet (read bench at every corner).
+     - The replica stacks and loads copy the cell's read path.
+     - Read bench at every corner: 0 read errors, split at SAE 237.7 to 290.5 mV.
    * - V8
      - Harness runs stop in ngspice (18 of 62 in the CI run of 2f69076).
      - serious
-     - Settings chosen over all locked runs.
-     - Not built yet: CI, and a robustness make target with two further seeds. With the
-       extracted array the read bench at slow stopped at 201.7 ns with Magic's netlist and read
-       through with the coupling split to VSS.
+     - Not solved. Settings that carry every locked run are not found; every change moves the
+       stops (design notes). The macro bench has one power-up race instead of two.
+     - CI, and ``make robustness`` (two further seeds at every corner), which is not run yet.
    * - V9
      - The power-up response moves by 1 to 10 bits with step control.
      - serious
-     - Settings chosen by convergence against a tighter run, at most 2 bits apart.
-     - Not built yet: the record at three corners.
+     - The powerup bench runs at half the default relative tolerance (``reltol=5e-4``); at the
+       default it differed from a tighter run in up to 3 cells, and a smaller step cap did not
+       help (design notes, convergence of the power-up response).
+     - ``make convergence`` (benches/powerup_reference.sp, ``reltol=1e-4`` and a 50 ps cap) at
+       typ, slow and fast, 85 C and 1.32 V, two seeds: at most 1 differing cell. The
+       powerup_repeat bench's settings are not set against a reference yet.
    * - V10
      - CI does not fit once every run completes, about 880 core minutes against eight cores.
      - serious
-     - Halve the harness runs' cost.
-     - Not built yet. ``.ci/run`` prints its wall time; the extracted array adds about 20% (see
-       B2).
+     - The macro bench starts awake (a quarter fewer timepoints), and the control block's
+       clock stands still while HOLD is set.
+     - ``.ci/run`` prints its wall time; not yet within 90 minutes (README, bench run times).

@@ -49,32 +49,48 @@ SystemVerilog in `rtl/`. It runs inside the macro's ngspice run through d_cosim 
 
 The array is simulated from its extracted layout (Magic, capacitance only, with the coupling
 between nets that no device joins split to VSS, see the design notes), and every other block from
-its schematic. The figures come from one whole `.ci/run` from a clean clone of commit 6636793
-(the CI run of 6636793), two mismatch seeds unless the row says otherwise. The header row comes
-from the header's own block bench on the schematic.
+its schematic. Two mismatch seeds are run unless the row says otherwise. The figures of rows whose
+circuit or bench did not change since come from the CI run of 6636793; the others come from
+`signoff sim` runs of commit 1a53304 (or 372d501, which changes only the powerup benches' driver
+count), named in the last column. The header rows come from the header's own block bench on the
+schematic.
 
-| figure | limit | result | bench, corner |
+| figure | limit | result | bench, corner, run |
 |---|---|---|---|
-| read access, CLK to Q | at most 5 ns | 1.140 typ, 1.894 slow, 0.825 fast, 1.515 sf, 1.469 fs ns; read_errors 0 | read, nominal models |
-| read power at 50 MHz | at most 0.3 mW | 0.0906 mW | read, typ |
-| bitline split at SAE | at least 150 mV (budget) | 254.3 typ, 246.0 slow, 253.3 fast, 202.3 sf, 227.2 fs mV | read, nominal models |
-| read SNM, worst of 40 samples, 1.08 V | at least 40 mV | 132.0 typ, 187.0 slow, 67.3 fast, 180.0 sf, 79.1 fs mV | snm, bitcell alone |
-| write, 2 ns wordline, worst of 40 samples | complete | 0.471 ns | write, slow, bitcell column |
-| whole macro, errors | 0 | 0 at both typ seeds and fs seed 2; 607 and 623 at fast (every read returned the other word); both sf, both slow and fs seed 1 stopped in ngspice | macro |
-| wake-up, PWR_EN to settled array | at most 1000 ns | 158.0 and 169.8 typ, 277.5 and 290.0 slow, 94.8 and 96.0 fast, 197.9 and 198.9 sf, 150.0 and 150.1 fs ns | wakeup |
-| power-up flips against the 25 C, 1.2 V enrollment | at most 15% | at most 10.547% over the 32 of 40 runs that finished; 8 stopped in ngspice | powerup, every corner and point |
-| ones in the response | 45 to 55% (stretch) | 45.3 to 52.3% over the 32 runs that finished | powerup |
-| bits following stored data after a power-down | 0 | 0 and 0% | powerup_repeat, typ |
-| retention leakage of the array | at most 300 nA | 359.0 and 352.1 nA | leak, fast |
-| retention leakage of the drawn array alone | at most 300 nA | 4.07 typ, 0.192 slow, 359.0 fast nA (worst seed) | array_leak, own configuration |
-| header wake-up | budget 500 ns at slow | 173.7 typ, 321.6 slow, 99.9 fast ns | header block bench |
+| read access, CLK to Q | at most 5 ns | 1.171 typ, 1.927 slow, 0.850 fast, 1.548 sf, 1.509 fs ns; read_errors 0 | read, nominal models, 1a53304 |
+| read power at 50 MHz | at most 0.3 mW | 0.0892 mW | read, typ, 1a53304 |
+| bitline split at SAE | at least 150 mV (budget) | 269.6 typ, 257.3 slow, 290.5 fast, 237.7 sf, 280.1 fs mV | read, nominal models, 1a53304 |
+| read SNM, worst of 40 samples, 1.08 V | at least 40 mV | 132.0 typ, 187.0 slow, 67.3 fast, 180.0 sf, 79.1 fs mV | snm, bitcell alone, CI run of 6636793 |
+| write, 2 ns wordline, worst of 40 samples | complete | 0.471 ns | write, slow, bitcell column, CI run of 6636793 |
+| whole macro, errors | 0 | typical seed 1: 0 (64 reads, two write passes, one stream), 37192 timepoints; every corner is judged in CI | macro, scratch run of the working tree before 1a53304 |
+| wake-up, PWR_EN to settled and precharged array | at most 1000 ns | 310.6 typ ns (both seeds); the bitlines are now precharged at the sequencer's first read | wakeup, typ, 1a53304 |
+| power-up flips against the 25 C, 1.2 V enrollment | at most 15% | 4.688 and 7.031 typ, 1.172 and 1.953 slow, 3.516 and 2.344 fast % at 85 C, 1.32 V (all six complete, at the default relative tolerance) | powerup, 372d501 |
+| ones in the response | 45 to 55% (stretch) | 45.3 to 52.3% over the 32 runs that finished | powerup, CI run of 6636793 |
+| bits following stored data after a power-down | 0 | 0 and 0% | powerup_repeat, typ, CI run of 6636793 |
+| retention leakage of the array | at most 300 nA | 274.0 and 276.4 nA fast; 3.50 and 3.53 nA typ | leak, 1a53304 |
+| retention leakage of the drawn array alone | at most 300 nA | 274.0 and 276.4 fast, 3.50 and 3.52 typ, 0.186 slow nA | array_leak, own configuration, 1a53304 |
+| header wake-up | budget 500 ns at slow | 178.0 typ, 332.2 slow, 104.3 fast, 230.2 sf, 157.2 fs ns | header block bench (`make header`) |
+| header detector edges | one a power-up | one each of STEP_SEEN, GATE_LOW, VOK and RDY at every corner | header block bench |
+| header gate over a 1 ms hold | stays at VSS | at most 0.20 mV above VSS, RDY at 100% | `make retention`, fast and fs at 1.32 V |
 
-The CI run of 6636793 took 107.5 minutes on eight cores, both configurations ending SIGNOFF OPEN.
-A second whole `.ci/run` from a clean clone of e538135, whose pending list drops the rows that
-the first run met, gave the same figures in 110.7 minutes and ended SIGNOFF OPEN for both
-configurations.
 The rows that are not met, and every part not built yet, are listed in `signoff/pending`, which
 CI prints. The power-up races that stop in ngspice are described in the design notes.
+
+### Macro timing
+
+Setup and hold of the input latches to the CLK pin, and clock-to-Q of the whole macro into the
+harness load (a kit inverter and 20 fF), nominal models, from `make timing` on commit 1a53304:
+
+| corner | process | VDD (V) | temp (C) | CE setup | CE hold | WE setup | WE hold | A setup | A hold | D setup | D hold | CLK to Q min | CLK to Q max |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | tt | 1.2 | 25 | -0.041 | 0.130 | -0.034 | 0.130 | -0.013 | 0.130 | -0.041 | 0.130 | 1.027 | 1.114 |
+| slow | ss | 1.08 | -40 | -0.060 | 0.194 | -0.057 | 0.194 | -0.035 | 0.194 | -0.060 | 0.194 | 1.714 | 1.842 |
+| fast | ff | 1.32 | 85 | -0.030 | 0.104 | -0.024 | 0.101 | -0.006 | 0.104 | -0.030 | 0.104 | 0.731 | 0.799 |
+| sf | sf | 1.08 | -40 | -0.053 | 0.163 | -0.050 | 0.159 | -0.031 | 0.163 | -0.053 | 0.163 | 1.374 | 1.472 |
+| fs | fs | 1.08 | 85 | -0.048 | 0.162 | -0.045 | 0.162 | -0.015 | 0.162 | -0.048 | 0.162 | 1.325 | 1.440 |
+
+Setup is negative because the latches close two inverters after the CLK pin. CE must also be high
+during the CLK low phase ahead of an access, because the bitlines are precharged only then.
 
 ## Layout
 
@@ -112,37 +128,45 @@ The plots are written by `make plots` (`scripts/plot_layout.py`).
 
 ## Bench run times
 
-Measured in the CI run of 6636793, ten jobs sharing eight cores, so they are upper figures for
-one core. The shortest runs of the macro and powerup benches are the ones that stopped early in
-ngspice.
+Measured in the CI run of 6636793 (ten jobs sharing eight cores), or in the scratch runs named,
+with six to eight runs sharing the machine, so they are upper figures for one core.
 
 | bench | run time | budget on one core |
 |---|---|---|
-| macro | 98 to 103 min for a whole run (5.2 to 5.3 us simulated) | 8 min |
+| macro | 58 min for a whole run (4.05 us simulated, 37192 timepoints), scratch run at typ; 98 to 103 min in the CI run of 6636793 before the awake start | 8 min |
 | wakeup | 6.4 to 10.4 min | 2 min |
-| powerup | 3.8 to 9.0 min | 2 min |
+| powerup | 3.8 to 9.0 min in the CI run of 6636793, before the relative tolerance was halved, which cost about as much in the single analyses of `make convergence` | 2 min |
 | powerup_repeat | 11.7 to 12.0 min | 2 min |
-| read | 3.0 to 3.3 min | 3 min |
-| leak | 19 to 21 s | 1 min |
+| read | 2.7 to 5.0 min (1a53304) | 3 min |
+| leak | 17 s for 400 us of settling (1a53304) | 1 min |
 | snm | under 2 s a sample | 10 s a sample |
 | write | 17 to 35 s a sample | 10 s a sample |
+| demo (outside CI) | 19.5 min at typ seed 1, 1.39 us simulated | - |
 
 The macro bench is far over its budget: its circuit has about 9000 equations whose device
-evaluation takes about 13 ms a Newton iteration on the schematic, and a whole run takes about
-50000 timepoints (the profile is in the design notes). The extracted array added about 20% per
-timepoint in a profile run alone; in CI the whole macro runs took 98 to 103 min, against 63 to
-73 min on the schematic in the CI run of 2f69076, where six of the ten runs stopped early and left
-more of the machine free. The ten macro runs that the function rows lock take about 1000 core minutes
-once all complete, so CI takes well over the 60 minutes aimed at, and with every run complete it
-would not fit in 120 minutes.
+evaluation takes about 13 ms a Newton iteration, and every access edge costs about 100
+timepoints (the profile is in the design notes). It now starts awake with one power-up, which
+cut its timepoints by a quarter at typical, but the ten macro runs that the function rows lock
+still take about 600 core minutes once all complete, so CI stays over the 90 minutes aimed at.
 
 ## Use
 
-    make demo    # the macro bench at typical: prints the 256-bit response and the error count
-    make rules   # the project's own measurement of LU.b and the wide-line spacing on the array
-    make plots   # the layout plots under doc/
-    make test    # CI's test: the project's own tests and rule measurement, then signoff run
-                 # -j 10 on signoff/gibkeysram_array.toml and on signoff/gibkeysram.toml
+    make demo         # a power-up from reset at typical: prints the 256-bit response and its
+                      # check against the cell nodes (about 20 minutes)
+    make test         # CI's test: the project's own tests and rule measurement, then signoff run
+                      # -j 10 on signoff/gibkeysram_array.toml and on signoff/gibkeysram.toml
+    make rules        # the project's own measurement of LU.b and the wide-line spacing on the array
+    make plots        # the layout plots under doc/
+    make header       # the header's own bench at every corner
+    make retention    # the header and array held for 1 ms at fast and fs
+    make timing       # setup, hold and clock-to-Q at every corner, into build/timing.md
+    make guards       # a stopped clock across a sleep, and a power-down in a write cycle
+    make crossings    # each block's shortest bench at the crossings of the ranges
+    make convergence  # the powerup bench against a tighter run at three corners
+    make robustness   # the harness benches with two further seeds at every corner
+
+The targets after `make test` run outside CI, from build/outside.toml, the configuration with
+the benches of benches/outside.toml added (no row names them).
 
 `make test` needs `signoff`, the project's sign-off tool, on the path. The last line of each
 `signoff run` is that configuration's verdict, and only SIGNOFF PASS is signed off. `.ci/run`
@@ -168,7 +192,7 @@ PDK under `$PDK_ROOT`.
 | rtl/ | the sequencer |
 | benches/ | ngspice decks, the shared harness, the Icarus side of the harness, and generated initial conditions and cell-split lines |
 | measure/ | measurement scripts, including the layout rule measurement, with their tests in tests/ |
-| scripts/ | the array netlist and initial-condition generator, the coupling split of the extracted array, the layout plotter and the response printer of `make demo` |
+| scripts/ | the array netlist, initial-condition and save-line generator, the coupling split of the extracted array, the layout plotter and the response printer of `make demo` |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | tests/ | unit tests, their inputs (cases/) and the planted faults (faults/) |
 | doc/ | the design review table, the design notes and the layout plots |

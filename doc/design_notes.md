@@ -86,7 +86,7 @@ with VOK at 97.2% of VDD.
 was off by up to 20 nA and read negative at typical. The bench now integrates the current over 14
 whole ripple periods from crest to crest.
 
-## Retention leakage over the limit
+## Retention leakage over the limit (precharged bitlines)
 
 The limit is 300 nA for the array at fast, 1.32 V and 85 C. In retention every cell has one off
 pull-down and one off access device with the full supply across them (the bitlines are
@@ -105,9 +105,8 @@ n-channel devices. Three attempts on the leak bench at fast, two seeds each:
 The two n-channel devices set a floor near 250 nA on their own, so no sizing of the cell on
 sg13_lv reaches 300 nA with precharged bitlines and margin. The cell keeps its present sizes until
 the trade table is run, because a longer pull-up also moves read SNM and the power-up response.
-The row stays on the pending list with its best figure. The way out is at the architecture level
-(bitlines not precharged in retention, or a lowered retention supply), which changes the
-operation and so is not taken here.
+The way out was at the architecture level: the bitlines are no longer precharged while idle (see
+"Precharged idle bitlines over the retention limit").
 
 ## Comparisons in the control language
 
@@ -249,7 +248,9 @@ stream took about a fifth of the timepoints and repeated what the wake-up bench 
 show. The bench now starts awake, as the read bench does: the array powered with a checkerboard
 stored by initial conditions, the header's RDY latch set, and the harness (built with
 AWAKE_START) setting the sequencer's registers to pass the host through. The first write pass
-inverts every stored cell, and the one power-up, after the sleep, follows stored data.
+inverts every stored cell, and the one power-up, after the sleep, follows stored data. A scratch run
+at typical seed 1 (the working tree just before 1a53304) ended after 4.05 us and 37192
+timepoints with 0 errors, against 48887 timepoints for the whole run of the CI run of e538135.
 
 The first awake run cleared half the array in its first nanoseconds. The logic's outputs start
 low and take their first values about 2 ns into the run, so PWR_EN fell for 2 ns, the header
@@ -259,6 +260,89 @@ starts high with the rest of its initial conditions.
 
 The key-stream check of the second power-up against a first one (repeat_flips) went with the
 first power-up; the clear is shown by the powerup_repeat bench.
+
+## Header: slow detector edges into the RDY latch
+
+The gate-low detector (a plain inverter with a 0.15/2 um pull-up, then two inverters) and the
+VDDA detector (a current comparator on SENSE, then two inverters) fed the set of the READY latch
+from inputs that move slowly by design, so the first stage of each sat in its high-gain region
+through the trip. VOK fell again when the bias stopped at READY, and STEP_SEEN fell when the step
+latch cut the replica, so each switched twice per power-up. Each detector now has positive
+feedback that holds its output until PWR_EN falls: GATE_DOWN and DET have a keeper of two
+0.3/0.13 p-channel devices in series (one gated by EN_B), and VOK is a latch of two NOR gates set
+by SENSE. The gate-low detector trips at 0.30 to 0.45 V of GATE and releases 0.22 to 0.26 V
+higher. The header bench (schematic, nominal models, five corners) shows one transition of
+STEP_SEEN, GATE_LOW, VOK and RDY in each power-up and in the power-down, at 20, 50 and 80% of
+the supply, with 20-80% edges of 0.04 to 0.58 ns, and the minimum PWR_EN low time met at every
+corner (clear done in 3.9 to 6.9 ns of the 320 ns).
+
+The first fix held SENSE at VDD with a keeper, and the header's retention current at fast rose by
+16 nA (437.0 to 453.2 nA in the header bench), because the off two-unit sink then had the whole
+supply across it. With VOK latched, SENSE drops at READY as before: 431.0 nA.
+
+At the default truncation tolerance the old header's READY latch went from 0 to 0.93 V within one
+0.18 ns step at fast while its SET input stayed within 3 mV of VSS, which is where the powerup
+runs at fast had stopped; with `trtol=1` the same header sets RDY 0.24 to 0.48 ns after its
+inputs. So that part of the finding was the integration jumping a bistable latch. The header
+bench now uses `trtol=1`: with the new VOK latch the fs corner stopped at 256 ns, 9 ns after VOK
+rose, and `trtol=1` (25% more timepoints) or a 0.5 ns maximum step each carried it. That is
+another trajectory, not a proven cure.
+
+## Retention run: step guard
+
+The 1 ms retention run (`make retention`) holds its step to 1 ns through the power-up with a
+pulse source that nothing uses, then allows 10 us steps. A pulse of zero width placed no
+breakpoints in ngspice 45, and the power-up went through in about 250 steps; the guard now has
+1 ns edges and a 1 ns width. At fast and fs (1.32 V, 85 C, extracted array) the gate stayed
+within 0.20 and 0.03 mV of VSS and RDY at 100% of VDD over the whole millisecond.
+
+## Precharged idle bitlines over the retention limit
+
+The precharge ran in every CLK low phase, so in retention every cell had the whole supply across
+one access device (359.0 and 352.1 nA at fast in the CI run of 6636793). The precharge gate is
+now a three-input NAND of the inverted clock, not-HOLD and CE through the open input latch, so
+the bitlines are precharged only in the low phase ahead of an access and float when idle. The
+leak bench now holds the array as the macro leaves it when idle (precharge, HOLD and write drivers
+off, wordlines low, column 0 of each pair selected) and starts the bitlines at VDD, as a read
+leaves them. Over 400 us they settle between 0.05 and 0.54 V at fast, moving by less than
+1e-6 mV over the last 90 us, and the array takes 274.0 and 276.4 nA (two seeds).
+
+The leak bench at fast seed 2 first stopped at its initial timepoint ("timestep too small") once
+the bitlines started at VDD under uic, with a 10 ns print step; a 100 ps print step carried it.
+
+## The sampled RDY outlived RDY
+
+The control block's three RDY sampling latches changed state only on CLK edges. With the clock
+stopped high across a sleep and CE high, the first edge after PWR_EN rose opened a wordline in the
+power-up race (1.22 V in the guard bench with the old control block), and a power-down in
+mid-write left WEN high for 8.3 ns while CLR held every wordline high. The latches are now cleared
+while HOLD is set, and WEN is gated by HOLD, so the guard benches read a wordline under 0.6 mV in
+the race and WEN off 0.3 to 0.7 ns after PWR_EN falls. While HOLD is set the first clock stage
+(now a NOR of CLK and HOLD) holds the internal clock still.
+
+The first guard decks took their thresholds from `v(pwr_en)[0]`, which is 0 under uic, so every
+threshold was 0; they now take the supply from `.csparam`. With the powerup_repeat bench's
+settings (1 ns maximum step) the clock-stopped guard stopped at both typical seeds on the clock
+buffer's node; the wakeup bench's 0.25 ns cap carried them.
+
+## The replica was not a copy of the cell
+
+The replica bitline's stacks were 0.20/0.15 um against the cell's 0.15/0.13 um access devices.
+They are now copies of the cell's read path (0.15/0.13 access, 0.22/0.13 pull-down), with 13
+loads of the cell's access size, and the replica bitline is precharged whenever the replica
+wordline is low, so the detector input never floats while the array is idle. The read bench's
+split at SAE went from 202.3 to 254.3 mV to 237.7 to 290.5 mV over the five corners.
+
+## Setup and hold search stopped at a source corner
+
+The first setup and hold bench (20 ns clock, trapezoidal integration, 10 ps step cap) stopped at
+typical where all fifteen inputs switched together 125 ps before the clock edge, and the control
+language carried on and wrote results from failed measures. The bench now uses gear with a 20 ps
+step cap and a 10 ns clock, writes "stopped in trial N" in place of results when a transient ends
+early, and presets every measure out of range, so the table step fails instead. With a 2.9 ps
+bracket the final check at the passing end failed in 16 of 60 searches, because the CLK pin edge
+moves by up to 3 ps between trials; the final trial now runs 10 ps beyond the passing end and
+the figure is timed in that trial.
 
 ## Array layout: dummy devices that LVS keeps
 
@@ -357,3 +441,49 @@ The drawn array's own leakage bench was also run once at the crossings of the ra
 each, outside CI: 315.2 and 321.6 nA at fast and 85 C with 1.08 V, and 0.585 and 0.587 nA at
 slow and -40 C with 1.32 V. The fast figure is over the 300 nA limit for the same reason as at
 1.32 V, the precharged bitlines.
+
+## Crossings of the ranges
+
+`make crossings` runs the shortest bench of each block once at two corners defined in
+signoff/gibkeysram.toml with the kit's passives against its transistors:
+cross_slow_cold (ss, 1.32 V, -40 C, resistors and capacitors at bcs) and cross_fast_hot (ff,
+1.08 V, 85 C, at wcs). Runs of 1a53304 (the same commands), extracted array, two mismatch seeds
+for leak and four for snm and write; read on nominal models and the header on its schematic.
+
+| bench | cross_slow_cold | cross_fast_hot |
+|---|---|---|
+| snm at 1.08 V, worst of 4 samples | 193.0 mV | 74.5 mV |
+| write, worst of 4 samples | 0.263 ns | 0.319 ns |
+| leak | 0.572 and 0.574 nA | 245.2 and 247.1 nA |
+| read (nominal) | 1.130 ns, 319.9 mV split, 0 errors | 1.192 ns, 249.8 mV split, 0 errors |
+| header: wake-up, detector edges, clear | 157.6 ns, one edge each, 4.2 ns | 188.9 ns, one edge each, 5.5 ns |
+
+Every block works and meets its rows there. The header's bias resistor at bcs against slow
+devices and at wcs against fast ones moves the wake-up by less than the corners themselves do.
+The harness benches (wakeup, powerup, macro) were not run at the crossings.
+
+## Convergence of the power-up response
+
+`make convergence` runs the powerup bench and benches/powerup_reference.sp (the same draw and
+point with `reltol=1e-4` and a 50 ps step cap) at typ, slow and fast, 85 C and 1.32 V, two seeds,
+and counts the cells whose sign differs between the bench's first analysis and the reference.
+Runs of 372d501, where the bench still had the default `reltol=1e-3`, the two seeds in each
+cell of the table:
+
+| attempt | setting against the reference | typ | slow | fast |
+|---|---|---|---|---|
+| 1 | `reltol=1e-3`, 0.25 ns cap (the bench until then) | 3, 2 | 2, 1 | 1, 3 |
+| 2 | `reltol=1e-3`, 0.1 ns cap | 2, 2 | not run | 1, 3 |
+| 3 | `reltol=1e-4`, 0.25 ns cap | 0, 0 | 0, 0 | 0, 0 |
+| 4 | `reltol=1e-4`, no cap below the 1 ns print step | 0, 0 | 0, 0 | 0, 0 |
+| 5 | `reltol=5e-4`, 0.25 ns cap (the bench now) | 0, 0 | 1, 1 | 0, 1 |
+
+A smaller step cap alone did not bring the response within 2 cells of the reference, and the
+relative tolerance did. At `reltol=1e-4` a whole powerup run at slow took 452 to 469 s against
+247 to 251 s at the default, about 1.85 times as long, which the CI's time cannot carry over 40
+runs. At `reltol=5e-4` one analysis took 80 to 124 s over the three corners, about what it took
+at the default, and every response stayed within 1 cell of the reference, so the powerup bench
+now runs at `reltol=5e-4` with its 0.25 ns cap. The powerup_repeat bench keeps its settings, which
+were not set against a reference. Every run of these completed. Attempts 3 (slow), 4 and 5 ran
+on the bench file as changed after 372d501, with the same circuit; the run times come from six
+to nine runs sharing the machine.
