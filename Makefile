@@ -121,7 +121,7 @@ crossings: build $(OUTSIDE)
 robustness: build
 	signoff sim $(CONFIG) macro wakeup powerup powerup_repeat --corner typ,slow,fast,sf,fs --samples 2 \
 		--seed 3 -j 8 --out build/robustness
-	grep -l "timestep too small" build/robustness/spec/*/*/run.log | wc -l
+	grep -il "timestep too small" build/robustness/spec/*/*/run.log | wc -l
 
 clean:
 	rm -rf build

@@ -143,8 +143,8 @@ not built yet, the row says so, and the part stands on the pending list (signoff
      - serious
      - Q enters the logic through its own bridge 2 ns late, so a Q edge always reaches the logic
        in a later tick than the CLK edge that launched it (benches/harness_digital.spice).
-     - Both fast macro seeds with 0 errors (row function_all, pending until every corner meets
-       it).
+     - Row function_all: in the CI run of c62908a fast seed 1 read its 64 words without error;
+       fast seed 2 stopped in ngspice after its first 32 reads, all right.
    * - V2
      - The checkerboard written by the macro bench is column stripes, so a fault on A1 to A4
        reads back right.
@@ -195,7 +195,8 @@ not built yet, the row says so, and the part stands on the pending list (signoff
      - Harness runs stop in ngspice (18 of 62 in the CI run of 2f69076).
      - serious
      - Not solved. Settings that carry every locked run are not found; every change moves the
-       stops (design notes). The macro bench has one power-up race instead of two.
+       stops (design notes). The macro bench has one power-up race instead of two; four of its
+       five stops in the CI run of c62908a follow a d_cosim time step rejection.
      - CI, and ``make robustness`` (two further seeds at every corner), which is not run yet.
    * - V9
      - The power-up response moves by 1 to 10 bits with step control.

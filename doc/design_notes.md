@@ -487,3 +487,19 @@ now runs at `reltol=5e-4` with its 0.25 ns cap. The powerup_repeat bench keeps i
 were not set against a reference. Every run of these completed. Attempts 3 (slow), 4 and 5 ran
 on the bench file as changed after 372d501, with the same circuit; the run times come from six
 to nine runs sharing the machine.
+
+## Findings of the CI run of c62908a (macro bench)
+
+Read while the run was still going, from its run folders; the rest of the run is not recorded
+here. The array's own configuration ended SIGNOFF PASS. Every macro run that reached its reads
+read all 64 words without error, the fast ones included, so the 2 ns Q bridge mends the fast
+reads. Five of the ten macro runs stopped with "timestep too small": both sf runs (3065 and
+3295 ns) and both slow runs (3236 and 3282 ns) in the power-up race after the sleep, and fast
+seed 2 at 2015 ns, at the end of the second write pass, where the harness's mark rises. Four of
+the five stops follow a d_cosim message "XSPICE time is behind vtime": ngspice rejected an analog
+step after the logic had already advanced to the next whole nanosecond, and every retry from
+there failed. The stops of the macro bench are therefore tied to the co-simulation's time steps
+as well as to the race, which the powerup bench, driven by sources, does not have. The ten
+macro runs shared eight cores with each other for their first 80 minutes, and each took about
+1.5 times as long as a run with fewer neighbours; a CI in which every run completes is
+estimated at more than 120 minutes from these rates.
