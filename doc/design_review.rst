@@ -143,8 +143,8 @@ not built yet, the row says so, and the part stands on the pending list (signoff
      - serious
      - Q enters the logic through its own bridge 2 ns late, so a Q edge always reaches the logic
        in a later tick than the CLK edge that launched it (benches/harness_digital.spice).
-     - Row function_all: in the CI run of c62908a fast seed 1 read its 64 words without error;
-       fast seed 2 stopped in ngspice after its first 32 reads, all right.
+     - Row function_all: in the CI run of c62908a fast seed 1 ended with 0 errors; fast seed 2
+       stopped in ngspice after its first 32 reads, all right.
    * - V2
      - The checkerboard written by the macro bench is column stripes, so a fault on A1 to A4
        reads back right.

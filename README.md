@@ -62,7 +62,7 @@ schematic.
 | bitline split at SAE | at least 150 mV (budget) | 269.6 typ, 257.3 slow, 290.5 fast, 237.7 sf, 280.1 fs mV | read, nominal models, 1a53304 |
 | read SNM, worst of 40 samples, 1.08 V | at least 40 mV | 132.0 typ, 187.0 slow, 67.3 fast, 180.0 sf, 79.1 fs mV | snm, bitcell alone, CI run of 6636793 |
 | write, 2 ns wordline, worst of 40 samples | complete | 0.471 ns | write, slow, bitcell column, CI run of 6636793 |
-| whole macro, errors | 0 | 0 at typical on both seeds (64 reads, two write passes, one stream); in the CI run of c62908a all 64 reads right at every corner that reached them, fast included; both sf, both slow and fast seed 2 stopped in ngspice | macro, 1a53304 and the CI run of c62908a |
+| whole macro, errors | 0 | 0 at typ (both seeds), fs (both) and fast seed 1, each with 64 reads, two write passes and one stream; both sf, both slow and fast seed 2 stopped in ngspice, fast seed 2 after 32 right reads | macro, CI run of c62908a |
 | wake-up, PWR_EN to settled and precharged array | at most 1000 ns | 310.6 typ ns (both seeds); the bitlines are now precharged at the sequencer's first read | wakeup, typ, 1a53304 |
 | power-up flips against the 25 C, 1.2 V enrollment | at most 15% | 4.688 and 7.031 typ, 1.172 and 1.953 slow, 3.516 and 2.344 fast % at 85 C, 1.32 V (all six complete, at the default relative tolerance) | powerup, 372d501 |
 | ones in the response | 45 to 55% (stretch) | 45.3 to 52.3% over the 32 runs that finished | powerup, CI run of 6636793 |

@@ -491,7 +491,8 @@ to nine runs sharing the machine.
 ## Findings of the CI run of c62908a (macro bench)
 
 Read while the run was still going, from its run folders; the rest of the run is not recorded
-here. The array's own configuration ended SIGNOFF PASS. Every macro run that reached its reads
+here. The array's own configuration ended SIGNOFF PASS. The macro runs at typ (both seeds), fs
+(both) and fast seed 1 ended with 0 errors. Every macro run that reached its reads
 read all 64 words without error, the fast ones included, so the 2 ns Q bridge mends the fast
 reads. Five of the ten macro runs stopped with "timestep too small": both sf runs (3065 and
 3295 ns) and both slow runs (3236 and 3282 ns) in the power-up race after the sleep, and fast
