@@ -64,8 +64,8 @@ schematic.
 | write, 2 ns wordline, worst of 40 samples | complete | 0.471 ns | write, slow, bitcell column, CI run of 6636793 |
 | whole macro, errors | 0 | 0 at typ (both seeds), fs (both) and fast seed 1, each with 64 reads, two write passes and one stream; both sf, both slow and fast seed 2 stopped in ngspice, fast seed 2 after 32 right reads | macro, CI run of c62908a |
 | wake-up, PWR_EN to settled and precharged array | at most 1000 ns | 310.6 typ ns (both seeds); the bitlines are now precharged at the sequencer's first read | wakeup, typ, 1a53304 |
-| power-up flips against the 25 C, 1.2 V enrollment | at most 15% | 4.688 and 7.031 typ, 1.172 and 1.953 slow, 3.516 and 2.344 fast % at 85 C, 1.32 V (all six complete, at the default relative tolerance) | powerup, 372d501 |
-| ones in the response | 45 to 55% (stretch) | 45.3 to 52.3% over the 32 runs that finished | powerup, CI run of 6636793 |
+| power-up flips against the 25 C, 1.2 V enrollment | at most 15% | at most 3.906% over the first 8 of 40 runs, none stopped; 1.172 to 7.031% at 85 C, 1.32 V in the convergence runs at the default tolerance | powerup, CI run of c62908a (read while it ran), and 372d501 |
+| ones in the response | 45 to 55% (stretch) | 46.9 to 51.2% over the first 8 of 40 runs | powerup, CI run of c62908a (read while it ran) |
 | bits following stored data after a power-down | 0 | 0 and 0% | powerup_repeat, typ, CI run of 6636793 |
 | retention leakage of the array | at most 300 nA | 274.0 and 276.4 nA fast; 3.50 and 3.53 nA typ | leak, 1a53304 |
 | retention leakage of the drawn array alone | at most 300 nA | 274.0 and 276.4 fast, 3.50 and 3.52 typ, 0.186 slow nA | array_leak, own configuration, 1a53304 |
