@@ -493,7 +493,7 @@ to nine runs sharing the machine.
 Read while the run was still going, from its run folders; the rest of the run is not recorded
 here. The array's own configuration ended SIGNOFF PASS. The macro runs at typ (both seeds), fs
 (both) and fast seed 1 ended with 0 errors. The first 8 of the 40 powerup runs all completed,
-with at most 3.906% flips, and all ten wakeup runs finished that had started (worst 431.1 ns at
+with at most 3.906% flips, and the eight wakeup runs that had ended all completed (worst 431.1 ns at
 slow); the powerup_flip row was taken off the pending list on that evidence, before the other
 32 runs had ended. Every macro run that reached its reads
 read all 64 words without error, the fast ones included, so the 2 ns Q bridge mends the fast
