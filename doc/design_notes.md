@@ -507,3 +507,8 @@ as well as to the race, which the powerup bench, driven by sources, does not hav
 macro runs shared eight cores with each other for their first 80 minutes, and each took about
 1.5 times as long as a run with fewer neighbours; a CI in which every run completes is
 estimated at more than 120 minutes from these rates.
+
+All 40 powerup runs of that CI run completed, at most 7.422% flips, so powerup_flip is met
+there. The powerup_repeat bench at typical seed 1 stopped at 335.7 ns ("timestep too small" on
+the clock buffer's node) with its 1 ns step cap and the default relative tolerance, so the
+project row powerup_clear is on the pending list until that bench is set like the powerup bench.
