@@ -109,9 +109,9 @@ guards: build $(OUTSIDE)
 	$(PYTHON) -m measure.guard build/guards/spec/guard_*/*_sample_*
 
 # each block's shortest bench at the crossings of the ranges, with the passives against the
-# transistors (corners cross_slow_cold and cross_fast_hot of signoff/gibkeysram.toml)
+# transistors (corners cross_slow_cold and cross_fast_hot of benches/outside.toml)
 crossings: build $(OUTSIDE)
-	signoff sim $(CONFIG) snm write leak read --corner cross_slow_cold,cross_fast_hot --samples 4 -j 4 \
+	signoff sim $(OUTSIDE) snm write leak read --corner cross_slow_cold,cross_fast_hot --samples 4 -j 4 \
 		--out build/crossings
 	signoff sim $(OUTSIDE) header --schematic --corner cross_slow_cold,cross_fast_hot -j 2 \
 		--out build/crossings_header

@@ -69,3 +69,17 @@ xdrive_d5 D5 D5_IN VDD VSS sg13g2_buf_2
 xdrive_d6 D6 D6_IN VDD VSS sg13g2_buf_2
 xdrive_d7 D7 D7_IN VDD VSS sg13g2_buf_2
 .ends gibkeysram_drivers
+
+* step limiter of the power-up race, bench machinery only: a triangle oscillator whose corners
+* are temporary breakpoints of the analog step, at rate while PWR_EN is high and RDY low (the
+* race, from PWR_EN's rise to RDY) and at 1 kHz otherwise. On an RC deck 4 GHz gave one step each
+* 0.24 ns and 20 GHz one each 0.05 ns. Its input only senses and its output drives a resistor
+* alone. A temporary breakpoint, unlike a source's breakpoint, cuts only the integration order,
+* not the next step to a tenth. The benches that use it say why they need its steps (design
+* notes, harness stops).
+.subckt gibkeysram_race_steps PWR_EN RDY VSS rate=4e9
+arace %vd(PWR_EN RDY) wave race_steps
+.model race_steps triangle cntl_array=[-2 0.3 0.5 2] freq_array=[1e3 1e3 {rate} {rate}]
++ out_low=0 out_high=1 duty_cycle=0.5
+rwave wave VSS 1meg
+.ends gibkeysram_race_steps

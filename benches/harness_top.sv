@@ -3,9 +3,15 @@
 // whole-nanosecond precision: the d_cosim shim reports any step that ngspice rejects after
 // the logic has advanced by more than one tick as a time reversal
 
+// the logic never acts on a delay of its own: every change follows an input edge, CLK or QUARTER
+// (a quarter cycle after CLK, made in ngspice). An output made by a timed event lies ahead of the
+// analog time, and d_cosim cuts the analog step back to it; a macro run stopped exactly at such
+// an event's time with a 1.25e-21 s step (design notes, harness stops: the logic's own delays)
+
 // ports stay non-ANSI with plain wires: the ivlng bridge found no ports on an ANSI header with output reg
-module harness_top(clk, rdy, q, pwr_en, ce, we, a, d, done, mark);
+module harness_top(clk, quarter, rdy, q, pwr_en, ce, we, a, d, done, mark);
   input clk;
+  input quarter;
   input rdy;
   input [7:0] q;
   output pwr_en;
@@ -17,6 +23,7 @@ module harness_top(clk, rdy, q, pwr_en, ce, we, a, d, done, mark);
   output mark;
 
   wire clk;
+  wire quarter;
   wire rdy;
   wire [7:0] q;
   wire pwr_en;
@@ -113,8 +120,7 @@ module harness_top(clk, rdy, q, pwr_en, ce, we, a, d, done, mark);
   endfunction
 
   // a mark asked for in one cycle is high for the whole next cycle, from 5 ns after its edge
-  always @(posedge clk) begin
-    #5;
+  always @(posedge quarter) begin
     mark_flag = mark_request;
     mark_request = 1'b0;
   end
@@ -125,7 +131,7 @@ module harness_top(clk, rdy, q, pwr_en, ce, we, a, d, done, mark);
     integer i;
     for (i = 0; i < 32; i = i + 1) begin
       @(posedge clk);
-      #5;
+      @(posedge quarter);
       host_ce = 1'b1;
       host_we = 1'b1;
       host_addr = i[4:0];
@@ -140,7 +146,7 @@ module harness_top(clk, rdy, q, pwr_en, ce, we, a, d, done, mark);
     integer i;
     for (i = 0; i < 32; i = i + 1) begin
       @(posedge clk);
-      #5;
+      @(posedge quarter);
       host_ce = 1'b1;
       host_we = 1'b0;
       host_addr = i[4:0];
@@ -150,7 +156,7 @@ module harness_top(clk, rdy, q, pwr_en, ce, we, a, d, done, mark);
 
   task automatic idle;
     @(posedge clk);
-    #5;
+    @(posedge quarter);
     host_ce = 1'b0;
     host_we = 1'b0;
     host_addr = 5'd0;
@@ -211,20 +217,20 @@ module harness_top(clk, rdy, q, pwr_en, ce, we, a, d, done, mark);
     read_all;
     idle;
     @(posedge clk);
-    #5;
+    @(posedge quarter);
     $display("harness: %0d wrong bits in 64 reads at %0t", read_errors, $time);
     $fclose(reads_file);
 
     // one cycle of sleep: the sequencer must still clear for its whole off time
     wake = 1'b0;
     @(posedge clk);
-    #5;
+    @(posedge quarter);
     wake = 1'b1;
 `else
     // from reset: the first power-up and its key stream
     rst_n = 1'b0;
     repeat (2) @(posedge clk);
-    #5;
+    @(posedge quarter);
     rst_n = 1'b1;
     wake = 1'b1;
 `endif

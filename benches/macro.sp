@@ -28,7 +28,13 @@ vclock clock_source 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 xh clock_source clk pwr_en ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 q0 q1 q2 q3 q4 q5 q6 q7 rdy vdd vdd 0 gibkeysram_harness
 xd clk rdy q0 q1 q2 q3 q4 q5 q6 q7 pwr_en_sequencer ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 done mark vdd 0 gibkeysram_harness_digital
 
-.option method=trap xtrtol=7 chgtol=1e-16
+.option method=trap xtrtol=7 chgtol=1e-15 reltol=2e-3 klu
+* the bench judges function, not the race's accuracy: ten times the charge tolerance of the
+* powerup bench and twice the default relative one halve the timepoints of the accesses. At
+* these tolerances every trial of the race stopped with 0.25 ns steps; with 0.05 ns ones, which
+* it takes from PWR_EN's rise to RDY, every race passed (design notes, harness stops: the
+* power-up race, and run time of the macro bench: tolerances)
+xrace pwr_en rdy 0 gibkeysram_race_steps rate=2e10
 .csparam supply={vdd}
 
 .control
@@ -37,8 +43,8 @@ save v(xh.xmacro.dl0) v(xh.xmacro.dlb0) v(xh.xmacro.dl1) v(xh.xmacro.dlb1) v(xh.
 save v(xh.xmacro.dl4) v(xh.xmacro.dlb4) v(xh.xmacro.dl5) v(xh.xmacro.dlb5) v(xh.xmacro.dl6) v(xh.xmacro.dlb6) v(xh.xmacro.dl7) v(xh.xmacro.dlb7)
 .include $ROOT/benches/cell_save.inc
 
-* no step cap: over the whole run it costs a fifth more timepoints (design notes, run time of
-* the harness benches)
+* no step cap outside the race: over the whole run it costs a third more timepoints (design
+* notes, run time of the harness benches)
 stop when v(done) gt 0.6
 tran 1n 8u uic
 let last = length(time) - 1
@@ -70,8 +76,10 @@ let t_pass_one = 0
 let t_pass_two = 0
 let pass_one = 0
 let pass_two = 0
-meas tran t_pass_one when v(mark)=half fall=1
-meas tran t_pass_two when v(mark)=half fall=2
+* the search starts at 20 ns: MARK's buffer starts from zero and can cross half the supply
+* downward in the first picoseconds (sf seed 1 at 12 ps, scratch run val1)
+meas tran t_pass_one when v(mark)=half fall=1 td=20n
+meas tran t_pass_two when v(mark)=half fall=2 td=20n
 if t_pass_one gt 0
   let pass_one = floor(mean(time lt t_pass_one) * length(time) + 0.5)
 end

@@ -21,9 +21,10 @@ xdrive spwr slow slow slow slow slow slow slow slow slow slow slow slow slow slo
 itherm vdd therm 1u
 xtherm therm therm 0 0 sg13_lv_nmos w=1u l=1u
 
-.option method=trap chgtol=1e-16 reltol=5e-4
+.option method=trap chgtol=1e-16 reltol=5e-4 klu
 * half the default relative tolerance: at the default the decided cells moved by up to 3 of 256
-* against a tighter run, at half of it by at most 1 (design notes, convergence of the response)
+* against a tighter run, at half of it by at most 1 (design notes, convergence of the response);
+* the KLU solver gave the same counts in about a tenth less time
 * both runs start from zero (uic): every state is set while PWR_EN is low, and the operating
 * point of the harness failed at several corners
 

@@ -25,11 +25,18 @@ xdrive spwr slow slow slow slow slow slow slow slow slow slow slow slow slow slo
 .include $ROOT/benches/stored_macro.ic
 .ic v(xh.xmacro.vdda)={vdd} v(xh.xmacro.xheader.gate)=0
 
-.option method=trap chgtol=1e-16
+.option method=trap chgtol=1e-16 reltol=5e-4
+* the powerup bench's relative tolerance (half the default) and its 0.25 ns steps through the
+* race (PWR_EN high, RDY low), under which its response moved by at most 1 of 256 cells against a
+* tighter run: the two power-ups here are compared bit by bit, so they need that accuracy too
+* (design notes, convergence of the response)
+xrace pwr_en rdy 0 gibkeysram_race_steps
 
 .control
 
-* the two runs are written out, because vectors made by let vanish with the plot of each tran
+* the two runs are written out, because vectors made by let vanish with the plot of each tran;
+* each stops once RDY rises after the power-up (PWR_EN rises at 325 ns), as the powerup bench's do
+stop when time gt 330n when v(rdy) gt 0.8
 tran 1n 700n uic
 let last = length(time) - 1
 let points = length(time)
@@ -85,6 +92,7 @@ end
 
 alterparam stored = 0
 reset
+stop when time gt 330n when v(rdy) gt 0.8
 tran 1n 700n uic
 let last = length(time) - 1
 let points = length(time)

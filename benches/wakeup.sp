@@ -15,6 +15,10 @@ xh clock_source clk pwr_en ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 q0 q1 q2
 xd clk rdy q0 q1 q2 q3 q4 q5 q6 q7 pwr_en ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 done mark vdd 0 gibkeysram_harness_digital
 
 .option method=trap xtrtol=7 chgtol=1e-16
+* 0.25 ns steps through the race only (PWR_EN high, RDY low), in place of a 0.25 ns cap on the
+* whole run: the 400 ns from reset to PWR_EN's rise take 1 ns steps. Looser tolerances, or 0.5 ns
+* steps, stopped every run at slow and sf in the race (design notes, harness stops)
+xrace pwr_en rdy 0 gibkeysram_race_steps
 .csparam supply={vdd}
 
 .control
@@ -26,7 +30,7 @@ save v(xh.xmacro.bl0) v(xh.xmacro.blb0) v(xh.xmacro.bl1) v(xh.xmacro.blb1) v(xh.
 * the bitlines are precharged only ahead of an access, so the run stops at the harness's mark,
 * two cycles after the sequencer's first read; a run without it ends at 2 us, past the limit
 stop when v(mark) gt 0.6
-tran 1n 2u 0 0.25n uic
+tran 1n 2u uic
 
 let half = supply / 2
 let level98 = 0.98 * supply

@@ -194,10 +194,14 @@ not built yet, the row says so, and the part stands on the pending list (signoff
    * - V8
      - Harness runs stop in ngspice (18 of 62 in the CI run of 2f69076).
      - serious
-     - Not solved. Settings that carry every locked run are not found; every change moves the
-       stops (design notes). The macro bench has one power-up race instead of two; four of its
-       five stops in the CI run of c62908a follow a d_cosim time step rejection.
-     - CI, and ``make robustness`` (two further seeds at every corner), which is not run yet.
+     - Partly mended. The logic no longer acts on a delay of its own: its quarter-cycle events
+       follow a digital delay of CLK in ngspice, so d_cosim never cuts the analog step back to
+       an output made ahead of it. The power-up race takes its steps from a step limiter that is
+       fast only from PWR_EN's rise to RDY (benches/harness.spice). Still open: at the macro
+       bench's loosened tolerances one access stopped (slow seed 1, design notes).
+     - Wakeup bench at slow and sf, two seeds, nine settings tabled in the design notes (4 of 4
+       complete at the bench's tolerances with 0.25 ns race steps); the macro bench at every
+       corner and seed; ``make robustness`` is not run yet.
    * - V9
      - The power-up response moves by 1 to 10 bits with step control.
      - serious
@@ -205,11 +209,17 @@ not built yet, the row says so, and the part stands on the pending list (signoff
        default it differed from a tighter run in up to 3 cells, and a smaller step cap did not
        help (design notes, convergence of the power-up response).
      - ``make convergence`` (benches/powerup_reference.sp, ``reltol=1e-4`` and a 50 ps cap) at
-       typ, slow and fast, 85 C and 1.32 V, two seeds: at most 1 differing cell. The
-       powerup_repeat bench's settings are not set against a reference yet.
+       typ, slow and fast, 85 C and 1.32 V, two seeds: at most 1 differing cell, with and without
+       the KLU solver. powerup_repeat takes the same relative tolerance and 0.25 ns steps through
+       its race; it has no reference run of its own.
    * - V10
      - CI does not fit once every run completes, about 880 core minutes against eight cores.
      - serious
      - The macro bench starts awake (a quarter fewer timepoints), and the control block's
-       clock stands still while HOLD is set.
-     - ``.ci/run`` prints its wall time; not yet within 90 minutes (README, bench run times).
+       clock stands still while HOLD is set. The macro bench runs at ten times the charge
+       tolerance and twice the relative one, with 0.05 ns steps through its race and KLU (about
+       half the timepoints of its accesses); the wakeup and powerup_repeat benches take 0.25 ns
+       steps only through the race, powerup_repeat stops at RDY, the powerup bench uses KLU, and
+       the corners of ``make crossings`` left the CI's configuration (two read runs fewer).
+     - ``.ci/run`` prints its wall time (README, bench run times); the measured cost of each
+       setting is in the design notes.

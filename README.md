@@ -62,11 +62,11 @@ schematic.
 | bitline split at SAE | at least 150 mV (budget) | 269.6 typ, 257.3 slow, 290.5 fast, 237.7 sf, 280.1 fs mV | read, nominal models, 1a53304 |
 | read SNM, worst of 40 samples, 1.08 V | at least 40 mV | 132.0 typ, 187.0 slow, 67.3 fast, 180.0 sf, 79.1 fs mV | snm, bitcell alone, CI run of 6636793 |
 | write, 2 ns wordline, worst of 40 samples | complete | 0.471 ns | write, slow, bitcell column, CI run of 6636793 |
-| whole macro, errors | 0 | 0 at typ (both seeds), fs (both) and fast seed 1, each with 64 reads, two write passes and one stream; both sf, both slow and fast seed 2 stopped in ngspice, fast seed 2 after 32 right reads | macro, CI run of c62908a |
+| whole macro, errors | 0 | 0 at typ, fast and fs (both seeds) and sf seed 2, each with 64 reads, two write passes and one stream; sf seed 1 and slow seed 2 with 0 read and stream errors (their write-pass count was voided by the mark search, since mended); slow seed 1 stopped in ngspice at 2331.6 ns | macro, scratch run val1 of the committed bench |
 | wake-up, PWR_EN to settled and precharged array | at most 1000 ns | 310.6 typ ns (both seeds); the bitlines are now precharged at the sequencer's first read | wakeup, typ, 1a53304 |
 | power-up flips against the 25 C, 1.2 V enrollment | at most 15% | at most 3.906% over the first 8 of 40 runs, none stopped; 1.172 to 7.031% at 85 C, 1.32 V in the convergence runs at the default tolerance | powerup, CI run of c62908a (read while it ran), and 372d501 |
 | ones in the response | 45 to 55% (stretch) | 46.9 to 51.2% over the first 8 of 40 runs | powerup, CI run of c62908a (read while it ran) |
-| bits following stored data after a power-down | 0 | 0 and 0% | powerup_repeat, typ, CI run of 6636793 |
+| bits following stored data after a power-down | 0 | 0 and 0% | powerup_repeat, typ, scratch run val_rep2 of the committed bench |
 | retention leakage of the array | at most 300 nA | 274.0 and 276.4 nA fast; 3.50 and 3.53 nA typ | leak, 1a53304 |
 | retention leakage of the drawn array alone | at most 300 nA | 274.0 and 276.4 fast, 3.50 and 3.52 typ, 0.186 slow nA | array_leak, own configuration, 1a53304 |
 | header wake-up | budget 500 ns at slow | 178.0 typ, 332.2 slow, 104.3 fast, 230.2 sf, 157.2 fs ns | header block bench (`make header`) |
@@ -128,26 +128,27 @@ The plots are written by `make plots` (`scripts/plot_layout.py`).
 
 ## Bench run times
 
-Measured in the CI run of 6636793 (ten jobs sharing eight cores), or in the scratch runs named,
-with six to eight runs sharing the machine, so they are upper figures for one core.
+Measured with several runs sharing the eight cores, so they are upper figures for one core: the
+CI run of 6636793 (ten jobs), the CI run of c62908a, or the scratch runs named.
 
 | bench | run time | budget on one core |
 |---|---|---|
-| macro | 58 min for a whole run (4.05 us simulated, 37192 timepoints), scratch run at typ; 98 to 103 min in the CI run of 6636793 before the awake start | 8 min |
-| wakeup | 6.4 to 10.4 min | 2 min |
-| powerup | 3.8 to 9.0 min in the CI run of 6636793, before the relative tolerance was halved, which cost about as much in the single analyses of `make convergence` | 2 min |
-| powerup_repeat | 11.7 to 12.0 min | 2 min |
-| read | 2.7 to 5.0 min (1a53304) | 3 min |
+| macro | 48 to 52 min a whole run at fast and fs (4.0 us simulated), ten to fourteen runs sharing the machine (scratch run val1 of the committed bench); 87 to 93 min in the CI run of c62908a before the tolerances were loosened | 8 min |
+| wakeup | 8.7 to 13.1 min in the CI run of c62908a, before the race steps | 2 min |
+| powerup | 4.3 to 10.1 min in the CI run of c62908a, before KLU | 2 min |
+| powerup_repeat | about 9 min an analysis with twelve runs sharing the machine; it now stops at RDY | 2 min |
+| read | 3.6 to 5.0 min (the CI run of c62908a) | 3 min |
 | leak | 17 s for 400 us of settling (1a53304) | 1 min |
 | snm | under 2 s a sample | 10 s a sample |
 | write | 17 to 35 s a sample | 10 s a sample |
 | demo (outside CI) | 19.5 min at typ seed 1, 1.39 us simulated | - |
 
 The macro bench is far over its budget: its circuit has about 9000 equations whose device
-evaluation takes about 13 ms a Newton iteration, and every access edge costs about 100
-timepoints (the profile is in the design notes). It now starts awake with one power-up, which
-cut its timepoints by a quarter at typical, but the ten macro runs that the function rows lock
-still take about 600 core minutes once all complete, so CI stays over the 90 minutes aimed at.
+evaluation takes about 13 ms a Newton iteration alone and about 24 ms with eight runs at once
+(the eight cores share the memory that the PSP instances are read from), and every access edge
+costs tens of timepoints. The bench now runs at loosened tolerances with fine steps through its
+power-up race only, which halves the timepoints of its accesses (design notes, run time of the
+macro bench: tolerances).
 
 ## Use
 

@@ -512,3 +512,99 @@ All 40 powerup runs of that CI run completed, at most 7.422% flips, so powerup_f
 there. The powerup_repeat bench at typical seed 1 stopped at 335.7 ns ("timestep too small" on
 the clock buffer's node) with its 1 ns step cap and the default relative tolerance, so the
 project row powerup_clear is on the pending list until that bench is set like the powerup bench.
+
+## Harness stops: the logic's own delays
+
+Cause: the harness's host model moved A and D, and the mark, by `#5` after a clock edge, so the
+logic produced outputs on its own time, ahead of the analog time. d_cosim then cuts the analog
+step back to that output; when the analog step was rejected after the logic had advanced, d_cosim
+reported "XSPICE time is behind vtime" and its recovery set breakpoints a fraction of the gap
+apart. In the CI run of c62908a those messages fell at 755.0, 3435.0 and 3455.0 ns (quarter-cycle
+events), and fast seed 2 stopped at exactly 2015.000 ns, a quarter-cycle event, with its step at
+1.25e-21 s.
+
+Fix: the logic never acts on a delay of its own. A digital delay in ngspice (d_buffer, 5 ns from
+the bridged CLK, benches/harness_digital.spice) gives the logic a QUARTER input, and every
+quarter-cycle change waits for its edge (benches/harness_top.sv). Every output of the logic now
+follows an input event at the analog time. On the first 200 ns of the macro bench at typ this
+cost no timepoints (1071 and 1068 against 1071 and 1072, at the tolerances below), and no
+"behind vtime" message came in any run since.
+
+## Harness stops: the power-up race
+
+The wakeup bench at slow and sf, two seeds each (four runs a line), from reset through the race
+to the first streamed word, with the quarter-cycle fix. The race takes its steps from a step
+limiter (benches/harness.spice, gibkeysram_race_steps): a triangle oscillator whose corners are
+temporary breakpoints, fast from PWR_EN's rise to RDY and at 1 kHz otherwise.
+
+| tolerances | steps through the race | runs complete |
+|---|---|---|
+| `chgtol=1e-15 reltol=2e-3` | 1 ns (no limiter) | 0 of 4 |
+| `chgtol=1e-15 reltol=2e-3` | 0.47 ns (limiter at 2 GHz) | 0 of 4 |
+| `chgtol=1e-15 reltol=2e-3` | 0.25 ns | 0 of 4 |
+| `chgtol=1e-15` | 0.25 ns | 0 of 4 |
+| `chgtol=1e-15 reltol=2e-3 xmu=0.4` | 0.25 ns | 0 of 4, and 0 of 2 at typ |
+| `chgtol=1e-16 reltol=2e-3` | 0.25 ns | 2 of 4 |
+| `chgtol=1e-15 reltol=2e-3` | 0.1 ns | 3 of 4 |
+| `chgtol=1e-15 reltol=2e-3` | 0.05 ns | 3 of 4, and 2 of 2 at typ |
+| `chgtol=1e-15 reltol=2e-3` | 0.25 ns cap on the whole run | 1 of 1 that ended (sf seed 1) |
+| `chgtol=1e-16` (the wakeup bench's) | 0.25 ns | 4 of 4 (350.9, 351.1, 431.2, 431.0 ns) |
+
+At loose tolerances the stops fell at nearly the same time for both seeds of a corner (typ
+478 ns, sf 505 to 515 ns, slow 563 ns, PWR_EN rising at 411 ns), in the header's plateau, so they
+follow the header's trajectory rather than the cells' draw. The one stop with 0.05 ns steps (sf
+seed 1, 771 ns) came after RDY, where the limiter is off, in the first access. A smaller step
+alone does not carry the race at loose tolerances; the tight charge tolerance does.
+
+The wakeup and powerup_repeat benches now take 0.25 ns steps through the race only, at their
+own tolerances, in place of a 0.25 ns cap on the whole run. The limiter's rate was first set at
+2 GHz on the assumption of one breakpoint a half period; on an RC deck 2 GHz gave one step each
+0.47 ns and 4 GHz one each 0.24 ns, so the rate is 4 GHz.
+
+## Run time of the macro bench: tolerances
+
+The first 200 ns of the macro bench at typ (awake start, ten accesses), ngspice's rusage, two
+seeds, eight to twelve runs sharing the machine:
+
+| setting | timepoints |
+|---|---|
+| `chgtol=1e-16` (the bench until now) | 2053, 2094 |
+| `reltol=2e-3` | 1550, 1529 |
+| `chgtol=1e-15` | 1437, 1439 |
+| `xtrtol=14` (ngspice sets trtol to xtrtol with XSPICE devices, so `trtol` alone did nothing) | 1551, 1528 |
+| `xtrtol=14 reltol=2e-3` | 1275, 1235 |
+| `chgtol=1e-15 reltol=2e-3` | 1071, 1072 |
+| the same with the d_cosim delay at 100 ps | 984, 986 |
+| the same with a 0.25 ns cap | 1700, 1684 |
+| `chgtol=1e-15 reltol=2e-3 xtrtol=14 klu` | 898, 864 |
+| `chgtol=1e-14 reltol=3e-3 xtrtol=14 klu` | 636 (stopped at 191 ns), 640 |
+| gear | 3044, 3064 |
+| `abstol=1e-10 vntol=1e-5` | 2082, 2052 |
+| `xmu=0.4` | 2028, 2091 |
+
+Device evaluation is 85% of the time (163.6 of 191.9 s) and the matrix factorisation 9%; KLU
+gives the same timepoints and 8 to 9% less time (four runs against four at typ and slow). With
+eight runs at once a Newton iteration took about 24 ms against 13 ms with two or three, so the
+eight cores share the memory that the 2100 PSP instances read on every iteration, and the CI's
+throughput is set by the sum of timepoints more than by the number of jobs.
+
+The powerup bench with KLU added, against the references of `make convergence` (85 C, 1.32 V,
+two seeds): typ 0 and 0, slow 1 and 1, fast 0 and 1 differing cells, the same counts as without
+it (attempt 5 of the convergence table).
+
+The macro bench now runs at `chgtol=1e-15 reltol=2e-3` with KLU and 0.05 ns race steps. Scratch
+run val1 of that bench, all ten runs of the function rows at once with two to four other runs
+beside them: typ, fast and fs (both seeds) and sf seed 2 ended with 0 errors, 48 to 52 minutes a
+run at fast and fs; slow seed 1 stopped with "timestep too small" at 2331.6 ns, in the second
+read pass. sf seed 1 and slow seed 2 read and streamed without error but their write passes
+counted 512 errors: MARK's kit buffer starts from zero and crossed half the supply downward at
+12 and 17 ps, so the search for the first write pass's mark took that instant. The searches now
+start at 20 ns; the cell states at the right instants were not rerun. The
+simulation is deterministic, so the CI repeats the stop at slow seed 1, and the row function_all
+stays on the pending list with it.
+
+powerup_repeat with 0.25 ns race steps, `reltol=5e-4` and a stop at RDY (scratch run val_rep2,
+typ, two seeds, twelve runs sharing the machine): 0% flips on both seeds, RDY 487.1 to 487.9 ns,
+about 22 minutes a run. With the 0.25 ns steps but running to 700 ns both runs passed the
+30 minute time-out of the bench in the run before (val_rep), so the bench now stops at RDY and
+has 60 minutes.
