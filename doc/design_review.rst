@@ -200,8 +200,9 @@ not built yet, the row says so, and the part stands on the pending list (signoff
        fast only from PWR_EN's rise to RDY (benches/harness.spice). Still open: at the macro
        bench's loosened tolerances one access stopped (slow seed 1, design notes).
      - Wakeup bench at slow and sf, two seeds, nine settings tabled in the design notes (4 of 4
-       complete at the bench's tolerances with 0.25 ns race steps); the macro bench at every
-       corner and seed; ``make robustness`` is not run yet.
+       complete at the bench's tolerances with 0.25 ns race steps). CI run of 4f4cee2: every
+       harness run completed except the macro at slow seed 1 (2331.6 ns, pending
+       function_all). ``make robustness`` is not run yet.
    * - V9
      - The power-up response moves by 1 to 10 bits with step control.
      - serious
@@ -221,5 +222,5 @@ not built yet, the row says so, and the part stands on the pending list (signoff
        half the timepoints of its accesses); the wakeup and powerup_repeat benches take 0.25 ns
        steps only through the race, powerup_repeat stops at RDY, the powerup bench uses KLU, and
        the corners of ``make crossings`` left the CI's configuration (two read runs fewer).
-     - ``.ci/run`` prints its wall time (README, bench run times); the measured cost of each
-       setting is in the design notes.
+     - ``.ci/run`` prints its wall time: 5605 s (93.4 min) for 4f4cee2, over the 90 minute aim
+       (pending ci_time); the measured cost of each setting is in the design notes.

@@ -50,9 +50,10 @@ SystemVerilog in `rtl/`. It runs inside the macro's ngspice run through d_cosim 
 The array is simulated from its extracted layout (Magic, capacitance only, with the coupling
 between nets that no device joins split to VSS, see the design notes), and every other block from
 its schematic. Two mismatch seeds are run unless the row says otherwise. The figures of rows whose
-circuit or bench did not change since come from the CI run of 6636793; the others come from
-`signoff sim` runs of commit 1a53304 (or 372d501, which changes only the powerup benches' driver
-count), named in the last column. The header rows come from the header's own block bench on the
+circuit or bench did not change since come from the CI run of 6636793; the harness rows come from
+the CI run of 4f4cee2 (whose whole `.ci/run` passed); the others come from `signoff sim` runs of
+commit 1a53304 (or 372d501, which changes only the powerup benches' driver count), named in the
+last column. The header rows come from the header's own block bench on the
 schematic.
 
 | figure | limit | result | bench, corner, run |
@@ -62,11 +63,11 @@ schematic.
 | bitline split at SAE | at least 150 mV (budget) | 269.6 typ, 257.3 slow, 290.5 fast, 237.7 sf, 280.1 fs mV | read, nominal models, 1a53304 |
 | read SNM, worst of 40 samples, 1.08 V | at least 40 mV | 132.0 typ, 187.0 slow, 67.3 fast, 180.0 sf, 79.1 fs mV | snm, bitcell alone, CI run of 6636793 |
 | write, 2 ns wordline, worst of 40 samples | complete | 0.471 ns | write, slow, bitcell column, CI run of 6636793 |
-| whole macro, errors | 0 | 0 at typ, fast and fs (both seeds) and sf seed 2, each with 64 reads, two write passes and one stream; sf seed 1 and slow seed 2 with 0 read and stream errors (their write-pass count was voided by the mark search, since mended); slow seed 1 stopped in ngspice at 2331.6 ns | macro, scratch run val1 of the committed bench |
-| wake-up, PWR_EN to settled and precharged array | at most 1000 ns | 310.6 typ ns (both seeds); the bitlines are now precharged at the sequencer's first read | wakeup, typ, 1a53304 |
-| power-up flips against the 25 C, 1.2 V enrollment | at most 15% | at most 3.906% over the first 8 of 40 runs, none stopped; 1.172 to 7.031% at 85 C, 1.32 V in the convergence runs at the default tolerance | powerup, CI run of c62908a (read while it ran), and 372d501 |
-| ones in the response | 45 to 55% (stretch) | 46.9 to 51.2% over the first 8 of 40 runs | powerup, CI run of c62908a (read while it ran) |
-| bits following stored data after a power-down | 0 | 0 and 0% | powerup_repeat, typ, scratch run val_rep2 of the committed bench |
+| whole macro, errors | 0 | 0 at typ, fast, fs and sf (both seeds) and slow seed 2, each with 64 reads, two write passes and one stream; slow seed 1 stopped in ngspice at 2331.6 ns, in the second read pass (pending) | macro, CI run of 4f4cee2 |
+| wake-up, PWR_EN to settled and precharged array | at most 1000 ns | 310.5 and 310.8 typ, 431.2 slow, 230.3 fast, 351.1 sf, 291.1 fs ns (worst seed); the bitlines are precharged at the sequencer's first read | wakeup, CI run of 4f4cee2 |
+| power-up flips against the 25 C, 1.2 V enrollment | at most 15% | at most 7.422% over all 40 runs (fast, 85 C, 1.08 V, seed 2), none stopped | powerup, CI run of 4f4cee2 |
+| ones in the response | 45 to 55% (stretch) | 46.875 to 52.344% over the 40 runs | powerup, CI run of 4f4cee2 |
+| bits following stored data after a power-down | 0 | 0 and 0% | powerup_repeat, typ, CI run of 4f4cee2 |
 | retention leakage of the array | at most 300 nA | 274.0 and 276.4 nA fast; 3.50 and 3.53 nA typ | leak, 1a53304 |
 | retention leakage of the drawn array alone | at most 300 nA | 274.0 and 276.4 fast, 3.50 and 3.52 typ, 0.186 slow nA | array_leak, own configuration, 1a53304 |
 | header wake-up | budget 500 ns at slow | 178.0 typ, 332.2 slow, 104.3 fast, 230.2 sf, 157.2 fs ns | header block bench (`make header`) |
@@ -128,19 +129,21 @@ The plots are written by `make plots` (`scripts/plot_layout.py`).
 
 ## Bench run times
 
-Measured with several runs sharing the eight cores, so they are upper figures for one core: the
-CI run of 6636793 (ten jobs), the CI run of c62908a, or the scratch runs named.
+Measured in the CI run of 4f4cee2 (ten jobs sharing eight cores), so they are upper figures for
+one core. That whole `.ci/run` took 5605 s (93.4 min) from a clean clone, over the 90 minutes
+asked for; its macro run at slow seed 1 stopped at 2331.6 ns and so ran shorter than it would
+complete.
 
 | bench | run time | budget on one core |
 |---|---|---|
-| macro | 48 to 52 min a whole run at fast and fs (4.0 us simulated), ten to fourteen runs sharing the machine (scratch run val1 of the committed bench); 87 to 93 min in the CI run of c62908a before the tolerances were loosened | 8 min |
-| wakeup | 8.7 to 13.1 min in the CI run of c62908a, before the race steps | 2 min |
-| powerup | 4.3 to 10.1 min in the CI run of c62908a, before KLU | 2 min |
-| powerup_repeat | about 9 min an analysis with twelve runs sharing the machine; it now stops at RDY | 2 min |
-| read | 3.6 to 5.0 min (the CI run of c62908a) | 3 min |
-| leak | 17 s for 400 us of settling (1a53304) | 1 min |
+| macro | 36.8 to 50.1 min a whole run (4.0 to 4.1 us simulated); 87 to 93 min in the CI run of c62908a before the tolerances were loosened | 8 min |
+| wakeup | 7.3 to 12.6 min | 2 min |
+| powerup | 3.4 to 8.1 min | 2 min |
+| powerup_repeat | 18.5 to 19.2 min, two analyses each to RDY | 2 min |
+| read | 2.8 to 3.8 min | 3 min |
+| leak | 12 s for 400 us of settling | 1 min |
 | snm | under 2 s a sample | 10 s a sample |
-| write | 17 to 35 s a sample | 10 s a sample |
+| write | 17 to 35 s a sample (CI run of 6636793) | 10 s a sample |
 | demo (outside CI) | 19.5 min at typ seed 1, 1.39 us simulated | - |
 
 The macro bench is far over its budget: its circuit has about 9000 equations whose device

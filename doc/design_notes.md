@@ -608,3 +608,15 @@ typ, two seeds, twelve runs sharing the machine): 0% flips on both seeds, RDY 48
 about 22 minutes a run. With the 0.25 ns steps but running to 700 ns both runs passed the
 30 minute time-out of the bench in the run before (val_rep), so the bench now stops at RDY and
 has 60 minutes.
+
+## The CI run of 4f4cee2
+
+A whole `.ci/run` from a clean clone with an empty HOME: exit 0, the array's configuration
+SIGNOFF PASS and the macro's SIGNOFF OPEN (every failing row on the pending list), 5605 s wall
+time. Every harness run completed except the macro at slow seed 1, which stopped at 2331.6 ns
+as in the scratch run before it: the macro's other nine runs ended with 0 errors (sf seed 1 and
+slow seed 2 included, with the mark search starting at 20 ns), all ten wakeup runs (worst
+431.2 ns at slow), all 40 powerup runs (at most 7.422% flips) and both powerup_repeat runs (0%).
+The ten macro runs took 36.8 to 50.1 minutes each with ten jobs on eight cores, against 87 to
+93 minutes in the CI run of c62908a; the whole run still missed the 90 minute aim by 3.4 minutes,
+with the macro at slow seed 1 ending early.
