@@ -16,8 +16,9 @@ xd clk rdy q0 q1 q2 q3 q4 q5 q6 q7 pwr_en ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5
 
 .option method=trap xtrtol=7 chgtol=1e-16
 * 0.25 ns steps through the race only (PWR_EN high, RDY low), in place of a 0.25 ns cap on the
-* whole run: the 400 ns from reset to PWR_EN's rise take 1 ns steps. Looser tolerances, or 0.5 ns
-* steps, stopped every run at slow and sf in the race (design notes, harness stops)
+* whole run: the 400 ns from reset to PWR_EN's rise take 1 ns steps. At looser tolerances the
+* race stopped at slow and sf in most trials, every one with 0.25 ns steps and a ten times larger
+* charge tolerance (design notes, harness stops: the power-up race)
 xrace pwr_en rdy 0 gibkeysram_race_steps
 .csparam supply={vdd}
 
