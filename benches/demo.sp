@@ -14,15 +14,15 @@ vclock clock_source 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 xh clock_source clk pwr_en ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 q0 q1 q2 q3 q4 q5 q6 q7 rdy vdd vdd 0 gibkeysram_harness
 xd clk rdy q0 q1 q2 q3 q4 q5 q6 q7 pwr_en ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 done mark vdd 0 gibkeysram_harness_digital
 
-* the step cap of the powerup bench carries the race (design notes, power-up race stopped the
-* transient)
-.option method=trap xtrtol=7 chgtol=1e-16
+* the macro bench's settings, which judge function and not the race's accuracy
+.option method=trap xtrtol=7 chgtol=1e-15 reltol=2e-3 klu rshunt=1e11
+xrace pwr_en rdy 0 gibkeysram_race_steps rate=2e10
 
 .control
 save v(done) v(rdy) v(pwr_en)
 .include $ROOT/benches/cell_save.inc
 stop when v(done) gt 0.6
-tran 1n 3u 0 0.25n uic
+tran 1n 3u uic
 let last = length(time) - 1
 let finish = time[last] * 1e9
 echo "t_done_ns = $&finish"

@@ -125,13 +125,18 @@ module harness_top(clk, quarter, rdy, q, pwr_en, ce, we, a, d, done, mark);
     mark_request = 1'b0;
   end
 
+  // the host changes its inputs a quarter cycle after the next rising edge
+  task automatic next_quarter;
+    @(posedge clk);
+    @(posedge quarter);
+  endtask
+
   // A[0] picks the column of a pair and A[4:1] the row, so words of ones where A1 xor A0 is 1
   // give every cell the opposite value of its four neighbours
   task automatic write_checkerboard(input inverse);
     integer i;
     for (i = 0; i < 32; i = i + 1) begin
-      @(posedge clk);
-      @(posedge quarter);
+      next_quarter;
       host_ce = 1'b1;
       host_we = 1'b1;
       host_addr = i[4:0];
@@ -145,8 +150,7 @@ module harness_top(clk, quarter, rdy, q, pwr_en, ce, we, a, d, done, mark);
   task automatic read_all;
     integer i;
     for (i = 0; i < 32; i = i + 1) begin
-      @(posedge clk);
-      @(posedge quarter);
+      next_quarter;
       host_ce = 1'b1;
       host_we = 1'b0;
       host_addr = i[4:0];
@@ -155,8 +159,7 @@ module harness_top(clk, quarter, rdy, q, pwr_en, ce, we, a, d, done, mark);
   endtask
 
   task automatic idle;
-    @(posedge clk);
-    @(posedge quarter);
+    next_quarter;
     host_ce = 1'b0;
     host_we = 1'b0;
     host_addr = 5'd0;
@@ -216,15 +219,13 @@ module harness_top(clk, quarter, rdy, q, pwr_en, ce, we, a, d, done, mark);
     write_checkerboard(1'b1);
     read_all;
     idle;
-    @(posedge clk);
-    @(posedge quarter);
+    next_quarter;
     $display("harness: %0d wrong bits in 64 reads at %0t", read_errors, $time);
     $fclose(reads_file);
 
     // one cycle of sleep: the sequencer must still clear for its whole off time
     wake = 1'b0;
-    @(posedge clk);
-    @(posedge quarter);
+    next_quarter;
     wake = 1'b1;
 `else
     // from reset: the first power-up and its key stream

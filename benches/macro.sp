@@ -28,13 +28,15 @@ vclock clock_source 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 xh clock_source clk pwr_en ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 q0 q1 q2 q3 q4 q5 q6 q7 rdy vdd vdd 0 gibkeysram_harness
 xd clk rdy q0 q1 q2 q3 q4 q5 q6 q7 pwr_en_sequencer ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 done mark vdd 0 gibkeysram_harness_digital
 
-.option method=trap xtrtol=7 chgtol=1e-15 reltol=2e-3 klu
+.option method=trap xtrtol=7 chgtol=1e-15 reltol=2e-3 klu rshunt=1e11
 * the bench judges function, not the race's accuracy: ten times the charge tolerance of the
 * powerup bench and twice the default relative one halve the timepoints of the accesses. At
 * these tolerances every trial of the race stopped with 0.25 ns steps; with 0.05 ns ones, which
 * it takes from PWR_EN's rise to RDY, every race passed (design notes, harness stops: the
 * power-up race, and run time of the macro bench: tolerances)
 xrace pwr_en rdy 0 gibkeysram_race_steps rate=2e10
+* 100 Gohm from every node to ground: the run at slow seed 1 stopped in a read without it and
+* completed with it. It draws about 12 pA a node, which no figure of this bench can see
 .csparam supply={vdd}
 
 .control
