@@ -21,7 +21,8 @@ xrace pwr_en rdy 0 gibkeysram_race_steps rate=2e10
 .control
 save v(done) v(rdy) v(pwr_en)
 .include $ROOT/benches/cell_save.inc
-stop when v(done) gt 0.6
+* DONE's buffer can glitch at the start, as in the macro bench
+stop when time gt 20n when v(done) gt 0.6
 tran 1n 3u uic
 let last = length(time) - 1
 let finish = time[last] * 1e9

@@ -47,7 +47,9 @@ save v(xh.xmacro.dl4) v(xh.xmacro.dlb4) v(xh.xmacro.dl5) v(xh.xmacro.dlb5) v(xh.
 
 * no step cap outside the race: over the whole run it costs a third more timepoints (design
 * notes, run time of the harness benches)
-stop when v(done) gt 0.6
+* DONE's kit buffer starts from zero and can pass half the supply in its first picoseconds (slow,
+* seeds 30001 and 30002 of make robustness), so the stop waits for 20 ns
+stop when time gt 20n when v(done) gt 0.6
 tran 1n 8u uic
 let last = length(time) - 1
 let finish = time[last] * 1e9

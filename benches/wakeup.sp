@@ -30,7 +30,8 @@ save v(xh.xmacro.bl0) v(xh.xmacro.blb0) v(xh.xmacro.bl1) v(xh.xmacro.blb1) v(xh.
 * operating point of the whole harness at the slow corner took longer than the transient
 * the bitlines are precharged only ahead of an access, so the run stops at the harness's mark,
 * two cycles after the sequencer's first read; a run without it ends at 2 us, past the limit
-stop when v(mark) gt 0.6
+* MARK's kit buffer can glitch in its first picoseconds, as DONE's did in the macro bench
+stop when time gt 20n when v(mark) gt 0.6
 tran 1n 2u uic
 
 let half = supply / 2
