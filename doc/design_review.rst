@@ -175,9 +175,12 @@ not built yet, the row says so, and the part stands on the pending list (signoff
      - One cell at seed 2 of powerup_repeat, and 8 bits between the macro bench's two power-ups,
        show the clear not clean.
      - moderate
-     - Not found yet. The macro bench now has one power-up after stored data, checked against
-       the cell nodes; powerup_repeat gave 0% on both typical seeds on the extracted array.
-     - powerup_repeat at every corner is not run yet (pending powerup_history).
+     - No surviving data was found once the response was converged. The macro bench now has
+       one power-up after stored data, checked against the cell nodes, and powerup_repeat runs
+       at the powerup bench's tolerances.
+     - powerup_repeat: 0% on both typical seeds with the clock running across the sleep (CI run
+       of 4f4cee2), and 0% at every corner on seeds 30001 and 30002 with the clock stopped
+       across it (``make robustness``, design notes).
    * - V6
      - The gate-low detector feeds the RDY latch through a chain in its high-gain region.
      - serious
@@ -197,12 +200,15 @@ not built yet, the row says so, and the part stands on the pending list (signoff
      - Partly mended. The logic no longer acts on a delay of its own: its quarter-cycle events
        follow a digital delay of CLK in ngspice, so d_cosim never cuts the analog step back to
        an output made ahead of it. The power-up race takes its steps from a step limiter that is
-       fast only from PWR_EN's rise to RDY (benches/harness.spice). Still open: at the macro
-       bench's loosened tolerances one access stopped (slow seed 1, design notes).
+       fast only from PWR_EN's rise to RDY (benches/harness.spice). The macro bench puts
+       100 Gohm from every node to ground, which carried the access at slow seed 1 that had
+       stopped. Still open: two wakeup runs on further seeds stopped in the race.
      - Wakeup bench at slow and sf, two seeds, nine settings tabled in the design notes (4 of 4
        complete at the bench's tolerances with 0.25 ns race steps). CI run of 4f4cee2: every
-       harness run completed except the macro at slow seed 1 (2331.6 ns, pending
-       function_all). ``make robustness`` is not run yet.
+       harness run completed except the macro at slow seed 1 (2331.6 ns). With the shunt, all
+       ten macro runs on seeds 1 and 2 (scratch) and on seeds 30001 and 30002 (``make
+       robustness``) completed with 0 errors; 8 of 10 wakeup runs there completed (pending
+       harness_stops). The design notes table the attempts.
    * - V9
      - The power-up response moves by 1 to 10 bits with step control.
      - serious
@@ -222,5 +228,7 @@ not built yet, the row says so, and the part stands on the pending list (signoff
        half the timepoints of its accesses); the wakeup and powerup_repeat benches take 0.25 ns
        steps only through the race, powerup_repeat stops at RDY, the powerup bench uses KLU, and
        the corners of ``make crossings`` left the CI's configuration (two read runs fewer).
+       powerup_repeat, which signoff starts last, stops the bench clock across the sleep and
+       uses KLU (a quarter fewer timepoints, 27% less time an analysis).
      - ``.ci/run`` prints its wall time: 5605 s (93.4 min) for 4f4cee2, over the 90 minute aim
        (pending ci_time); the measured cost of each setting is in the design notes.

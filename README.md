@@ -63,7 +63,7 @@ schematic.
 | bitline split at SAE | at least 150 mV (budget) | 269.6 typ, 257.3 slow, 290.5 fast, 237.7 sf, 280.1 fs mV | read, nominal models, 1a53304 |
 | read SNM, worst of 40 samples, 1.08 V | at least 40 mV | 132.0 typ, 187.0 slow, 67.3 fast, 180.0 sf, 79.1 fs mV | snm, bitcell alone, CI run of 6636793 |
 | write, 2 ns wordline, worst of 40 samples | complete | 0.471 ns | write, slow, bitcell column, CI run of 6636793 |
-| whole macro, errors | 0 | 0 at typ, fast, fs and sf (both seeds) and slow seed 2, each with 64 reads, two write passes and one stream; slow seed 1 stopped in ngspice at 2331.6 ns, in the second read pass (pending) | macro, CI run of 4f4cee2 |
+| whole macro, errors | 0 | 0 at every corner, both seeds, each with 64 reads, two write passes and one stream | macro, scratch runs of 3703463 (typ, fast, sf, fs) and of attempt 3 at slow, with the node shunt (design notes) |
 | wake-up, PWR_EN to settled and precharged array | at most 1000 ns | 310.5 and 310.8 typ, 431.2 slow, 230.3 fast, 351.1 sf, 291.1 fs ns (worst seed); the bitlines are precharged at the sequencer's first read | wakeup, CI run of 4f4cee2 |
 | power-up flips against the 25 C, 1.2 V enrollment | at most 15% | at most 7.422% over all 40 runs (fast, 85 C, 1.08 V, seed 2), none stopped | powerup, CI run of 4f4cee2 |
 | ones in the response | 45 to 55% (stretch) | 46.875 to 52.344% over the 40 runs | powerup, CI run of 4f4cee2 |
@@ -144,7 +144,7 @@ complete.
 | leak | 12 s for 400 us of settling | 1 min |
 | snm | under 2 s a sample | 10 s a sample |
 | write | 17 to 35 s a sample (CI run of 6636793) | 10 s a sample |
-| demo (outside CI) | 19.5 min at typ seed 1, 1.39 us simulated | - |
+| demo (outside CI) | about 12 CPU minutes a run at typ with eighteen runs sharing the machine, 1.39 us simulated (`make demo` on 3703463) | - |
 
 The macro bench is far over its budget: its circuit has about 9000 equations whose device
 evaluation takes about 13 ms a Newton iteration alone and about 24 ms with eight runs at once
@@ -156,7 +156,7 @@ macro bench: tolerances).
 ## Use
 
     make demo         # a power-up from reset at typical: prints the 256-bit response and its
-                      # check against the cell nodes (about 20 minutes)
+                      # check against the cell nodes (about 12 minutes)
     make test         # CI's test: the project's own tests and rule measurement, then signoff run
                       # -j 10 on signoff/gibkeysram_array.toml and on signoff/gibkeysram.toml
     make rules        # the project's own measurement of LU.b and the wide-line spacing on the array

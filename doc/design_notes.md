@@ -620,3 +620,77 @@ slow seed 2 included, with the mark search starting at 20 ns), all ten wakeup ru
 The ten macro runs took 36.8 to 50.1 minutes each with ten jobs on eight cores, against 87 to
 93 minutes in the CI run of c62908a; the whole run still missed the 90 minute aim by 3.4 minutes,
 with the macro at slow seed 1 ending early.
+
+## Harness stops: a read at the slow corner
+
+The macro run at slow seed 1 stopped with "timestep too small" at 2331.6 ns, 1.6 ns after a
+rising edge in the second read pass, in the CI run of 4f4cee2 and in the scratch run before it.
+The attempts on the function rows, each over the macro bench's runs:
+
+| attempt | setting | result |
+|---|---|---|
+| 1, CI run of c62908a | `chgtol=1e-16`, default relative tolerance, 1 ns steps | 5 of 10 runs stopped (four in the race after the sleep, one at a quarter-cycle event) |
+| 2, CI run of 4f4cee2 | `chgtol=1e-15 reltol=2e-3`, KLU, 0.05 ns race steps, quarter-cycle events from a digital delay | 1 of 10 stopped (slow seed 1, 2331.6 ns) |
+| 3, scratch | attempt 2 with `rshunt=1e11` | slow seeds 1 and 2 complete, 0 errors, 33.7 min with six to eight runs on the machine |
+| trial, scratch | attempt 3 with `xtrtol=14` | sf seed 2 stopped at 1371.4 ns in the first read pass; the others were stopped by hand after their reads (0 errors) |
+| trial, scratch | a sine bench clock with no breakpoints, first 200 ns at typ | both seeds stopped, at 100.2 and 119.6 ns |
+
+The shunt puts 100 Gohm from every node to ground (about 12 pA a node at 1.2 V). The idle
+bitlines float since the precharge moved ahead of each access, and the read bench's stop at slow
+was also carried by this shunt, but no run showed which node or device first held NaN, so the
+shunt is kept as a measured mend, not as a found cause. The macro bench judges function only, so
+no figure of it sees the shunt's current. The powerup, powerup_repeat and wakeup benches keep
+their settings, under which every run of the CI run of 4f4cee2 completed. Without the pulse
+source's breakpoints the integration order is never reset to one, and the trapezoidal rule then
+stopped within a few clock cycles, so the sine clock is out.
+
+## Run time: the tail of the CI run
+
+Signoff runs the rows in the order of the locked limits file and the project's own rows after
+them; listing a project file ahead of the locked one in `include` did not change that order on a
+scratch configuration. powerup_repeat, behind the only project row, therefore started last in the
+CI run of 4f4cee2, at 4318 s, and its two runs ran with nothing beside them for the last 950 s.
+
+A profile of powerup_repeat at typ seed 1 (ngspice's rusage, the first of its two analyses) gave
+7283 accepted timepoints: 394 before PWR_EN fell, 2763 over the 320 ns sleep, 4125 through the
+race. The clock's edges in the sleep took about 65 timepoints each at this bench's tolerances,
+from the kit buffer's transition, not from the source's breakpoints. With the bench clock stopped
+across the sleep and started two cycles before PWR_EN rises, and with KLU, the same analysis took
+5575 timepoints (907 in the sleep) and 321 s against 438 s. RDY rose at 487.9 and 487.1 ns as
+before, and both seeds gave 0% flips (scratch run rep2). The clear is asynchronous (CLR opens every
+wordline, HOLD grounds the bitlines and stops the control's clock), so the running clock did not
+take part in it.
+
+The demo bench now runs at the macro bench's settings, with the race limiter in place of a step
+cap over the whole run. `make demo` on commit 3703463 completed both typical seeds with 0 stream
+errors; each run took about 12 CPU minutes with eighteen runs sharing the machine, against
+19.5 minutes before. A scratch run with `xtrtol=14` took 11.3 minutes for both seeds with eight
+runs on the machine.
+
+## DONE's start-up glitch ended two macro runs at 11 ps
+
+In `make robustness` on commit 3703463 both slow macro runs (seeds 30001 and 30002) ended at
+11.3 ps with "condition met: stop when v(done) > 0.6". DONE leaves the logic through a kit buffer
+whose nodes all start at zero (uic), so at the slow corner its output rises past 0.6 V before the
+first stage has pulled its input up. It is the same start-up glitch that voided the write-pass
+search on MARK before. The stops of the macro, demo and wakeup benches now also require the time
+to be past 20 ns. ngspice checks a stop condition on each written point and sets no breakpoint
+for it, so the guard leaves the trajectory of every other run as it was.
+
+## Robustness of the harness benches
+
+`make robustness` on commit 3703463 (seeds 30001 and 30002 at every corner, `--seed 3`), with the
+runs that the start-up glitch of DONE or MARK ended rerun on commit 2e5145c:
+
+| bench | runs | complete | stopped with "timestep too small" |
+|---|---|---|---|
+| macro | 10 | 10, 0 errors (both slow runs from the rerun) | none |
+| wakeup | 10 | 8, worst 491.0 ns (slow) | fs seed 30001 at 485.5 ns and sf seed 30001 at 544.3 ns, both in the race |
+| powerup_repeat | 10 | 10, 0% flips at every corner, both stored patterns held in full before the sleep | none |
+| powerup | 40 | 5 of the 5 that ended, all at typ (2.734 to 4.297% flips) | none; the other 35 runs were not run, to leave the machine to the CI run |
+
+The wakeup run at slow seed 30001 had first ended at 11 ps on MARK's glitch; rerun with the guard
+it gave 451.2 ns, and its twin at seed 30002 gave 490.979 ns with and without the guard. The two
+wakeup stops fall in the race at the bench's own tolerances (`chgtol=1e-16`, 0.25 ns race
+steps), under which all ten CI runs of seeds 1 and 2 completed, so the wakeup row stays met on its
+locked seeds while a stop on other draws remains possible (pending harness_stops).
