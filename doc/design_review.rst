@@ -230,5 +230,6 @@ not built yet, the row says so, and the part stands on the pending list (signoff
        the corners of ``make crossings`` left the CI's configuration (two read runs fewer).
        powerup_repeat, which signoff starts last, stops the bench clock across the sleep and
        uses KLU (a quarter fewer timepoints, 27% less time an analysis).
-     - ``.ci/run`` prints its wall time: 5605 s (93.4 min) for 4f4cee2, over the 90 minute aim
-       (pending ci_time); the measured cost of each setting is in the design notes.
+     - ``.ci/run`` prints its wall time: 4637 s (77.3 min) for 3007e97 with every run complete,
+       against 5605 s for 4f4cee2; over the 60 minute aim. The measured cost of each setting is
+       in the design notes.

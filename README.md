@@ -51,7 +51,7 @@ The array is simulated from its extracted layout (Magic, capacitance only, with 
 between nets that no device joins split to VSS, see the design notes), and every other block from
 its schematic. Two mismatch seeds are run unless the row says otherwise. The figures of rows whose
 circuit or bench did not change since come from the CI run of 6636793; the harness rows come from
-the CI run of 4f4cee2 (whose whole `.ci/run` passed); the others come from `signoff sim` runs of
+the CI run of 3007e97 (whose whole `.ci/run` passed); the others come from `signoff sim` runs of
 commit 1a53304 (or 372d501, which changes only the powerup benches' driver count), named in the
 last column. The header rows come from the header's own block bench on the
 schematic.
@@ -63,11 +63,11 @@ schematic.
 | bitline split at SAE | at least 150 mV (budget) | 269.6 typ, 257.3 slow, 290.5 fast, 237.7 sf, 280.1 fs mV | read, nominal models, 1a53304 |
 | read SNM, worst of 40 samples, 1.08 V | at least 40 mV | 132.0 typ, 187.0 slow, 67.3 fast, 180.0 sf, 79.1 fs mV | snm, bitcell alone, CI run of 6636793 |
 | write, 2 ns wordline, worst of 40 samples | complete | 0.471 ns | write, slow, bitcell column, CI run of 6636793 |
-| whole macro, errors | 0 | 0 at every corner, both seeds, each with 64 reads, two write passes and one stream | macro, scratch runs of 3703463 (typ, fast, sf, fs) and of attempt 3 at slow, with the node shunt (design notes) |
-| wake-up, PWR_EN to settled and precharged array | at most 1000 ns | 310.5 and 310.8 typ, 431.2 slow, 230.3 fast, 351.1 sf, 291.1 fs ns (worst seed); the bitlines are precharged at the sequencer's first read | wakeup, CI run of 4f4cee2 |
-| power-up flips against the 25 C, 1.2 V enrollment | at most 15% | at most 7.422% over all 40 runs (fast, 85 C, 1.08 V, seed 2), none stopped | powerup, CI run of 4f4cee2 |
-| ones in the response | 45 to 55% (stretch) | 46.875 to 52.344% over the 40 runs | powerup, CI run of 4f4cee2 |
-| bits following stored data after a power-down | 0 | 0 and 0% | powerup_repeat, typ, CI run of 4f4cee2 |
+| whole macro, errors | 0 | 0 at every corner, both seeds, each with 64 reads, two write passes and one stream; worst bitline split 195.7 mV, one RDY edge in each run | macro, CI run of 3007e97 |
+| wake-up, PWR_EN to settled and precharged array | at most 1000 ns | 310.5 and 310.8 typ, 431.2 slow, 230.3 fast, 351.1 sf, 291.1 fs ns (worst seed); the bitlines are precharged at the sequencer's first read | wakeup, CI run of 3007e97 |
+| power-up flips against the 25 C, 1.2 V enrollment | at most 15% | at most 7.422% over all 40 runs (fast, 85 C, 1.08 V, seed 2), none stopped | powerup, CI run of 3007e97 |
+| ones in the response | 45 to 55% (stretch) | 46.875 to 52.344% over the 40 runs | powerup, CI run of 3007e97 |
+| bits following stored data after a power-down | 0 | 0 and 0% at typ; 0% at every corner on seeds 30001 and 30002 | powerup_repeat, clock stopped across the sleep, CI run of 3007e97 and `make robustness` |
 | retention leakage of the array | at most 300 nA | 274.0 and 276.4 nA fast; 3.50 and 3.53 nA typ | leak, 1a53304 |
 | retention leakage of the drawn array alone | at most 300 nA | 274.0 and 276.4 fast, 3.50 and 3.52 typ, 0.186 slow nA | array_leak, own configuration, 1a53304 |
 | header wake-up | budget 500 ns at slow | 178.0 typ, 332.2 slow, 104.3 fast, 230.2 sf, 157.2 fs ns | header block bench (`make header`) |
@@ -129,21 +129,20 @@ The plots are written by `make plots` (`scripts/plot_layout.py`).
 
 ## Bench run times
 
-Measured in the CI run of 4f4cee2 (ten jobs sharing eight cores), so they are upper figures for
-one core. That whole `.ci/run` took 5605 s (93.4 min) from a clean clone, over the 90 minutes
-asked for; its macro run at slow seed 1 stopped at 2331.6 ns and so ran shorter than it would
-complete.
+Measured in the CI run of 3007e97 (ten jobs sharing eight cores), so they are upper figures for
+one core. That whole `.ci/run` took 4637 s (77.3 min) from a clean clone with every run complete,
+within the 90 minutes asked for and over the 60 minute aim.
 
 | bench | run time | budget on one core |
 |---|---|---|
-| macro | 36.8 to 50.1 min a whole run (4.0 to 4.1 us simulated); 87 to 93 min in the CI run of c62908a before the tolerances were loosened | 8 min |
-| wakeup | 7.3 to 12.6 min | 2 min |
-| powerup | 3.4 to 8.1 min | 2 min |
-| powerup_repeat | 18.5 to 19.2 min, two analyses each to RDY | 2 min |
-| read | 2.8 to 3.8 min | 3 min |
-| leak | 12 s for 400 us of settling | 1 min |
+| macro | 32.8 to 45.0 min a whole run (4.0 to 4.2 us simulated); 87 to 93 min in the CI run of c62908a before the tolerances were loosened | 8 min |
+| wakeup | 5.9 to 10.5 min | 2 min |
+| powerup | 3.0 to 6.7 min | 2 min |
+| powerup_repeat | 10.6 min, two analyses each to RDY | 2 min |
+| read | 2.6 to 2.9 min | 3 min |
+| leak | 9 s for 400 us of settling | 1 min |
 | snm | under 2 s a sample | 10 s a sample |
-| write | 17 to 35 s a sample (CI run of 6636793) | 10 s a sample |
+| write | 15 to 27 s a sample | 10 s a sample |
 | demo (outside CI) | about 12 CPU minutes a run at typ with eighteen runs sharing the machine, 1.39 us simulated (`make demo` on 3703463) | - |
 
 The macro bench is far over its budget: its circuit has about 9000 equations whose device

@@ -632,7 +632,7 @@ The attempts on the function rows, each over the macro bench's runs:
 | 1, CI run of c62908a | `chgtol=1e-16`, default relative tolerance, 1 ns steps | 5 of 10 runs stopped (four in the race after the sleep, one at a quarter-cycle event) |
 | 2, CI run of 4f4cee2 | `chgtol=1e-15 reltol=2e-3`, KLU, 0.05 ns race steps, quarter-cycle events from a digital delay | 1 of 10 stopped (slow seed 1, 2331.6 ns) |
 | 3, scratch | attempt 2 with `rshunt=1e11` | slow seeds 1 and 2 complete, 0 errors, 33.7 min with six to eight runs on the machine |
-| trial, scratch | attempt 3 with `xtrtol=14` | sf seed 2 stopped at 1371.4 ns in the first read pass; the others were stopped by hand after their reads (0 errors) |
+| trial, scratch | attempt 3 with `xtrtol=14` | sf seed 2 stopped at 1371.4 ns in the first read pass; the other three were ended before their streams, with 0 read errors so far |
 | trial, scratch | a sine bench clock with no breakpoints, first 200 ns at typ | both seeds stopped, at 100.2 and 119.6 ns |
 
 The shunt puts 100 Gohm from every node to ground (about 12 pA a node at 1.2 V). The idle
@@ -663,8 +663,8 @@ take part in it.
 
 The demo bench now runs at the macro bench's settings, with the race limiter in place of a step
 cap over the whole run. `make demo` on commit 3703463 completed both typical seeds with 0 stream
-errors; each run took about 12 CPU minutes with eighteen runs sharing the machine, against
-19.5 minutes before. A scratch run with `xtrtol=14` took 11.3 minutes for both seeds with eight
+errors; each run took about 12 CPU minutes with eighteen runs sharing the machine, where typical
+seed 1 took 19.5 minutes before. A scratch run with `xtrtol=14` took 11.3 minutes for both seeds with eight
 runs on the machine.
 
 ## DONE's start-up glitch ended two macro runs at 11 ps
@@ -689,8 +689,20 @@ runs that the start-up glitch of DONE or MARK ended rerun on commit 2e5145c:
 | powerup_repeat | 10 | 10, 0% flips at every corner, both stored patterns held in full before the sleep | none |
 | powerup | 40 | 5 of the 5 that ended, all at typ (2.734 to 4.297% flips) | none; the other 35 runs were not run, to leave the machine to the CI run |
 
-The wakeup run at slow seed 30001 had first ended at 11 ps on MARK's glitch; rerun with the guard
-it gave 451.2 ns, and its twin at seed 30002 gave 490.979 ns with and without the guard. The two
+The wakeup run at slow seed 30001 had first ended on MARK's glitch before PWR_EN rose; rerun with
+the guard it gave 451.2 ns, and its twin at seed 30002 gave 490.979 ns with and without the guard. The two
 wakeup stops fall in the race at the bench's own tolerances (`chgtol=1e-16`, 0.25 ns race
 steps), under which all ten CI runs of seeds 1 and 2 completed, so the wakeup row stays met on its
 locked seeds while a stop on other draws remains possible (pending harness_stops).
+
+## The CI run of 3007e97
+
+A whole `.ci/run` from a clean clone with an empty HOME: exit 0, the array's configuration
+SIGNOFF PASS and the macro's SIGNOFF OPEN (every failing row on the pending list), 4637 s
+(77.3 min) wall time. No run stopped. The ten macro runs ended with 0 errors (worst bitline
+split 195.7 mV, one RDY edge each), slow seeds 1 and 2 at 4211.1 and 4211.0 ns as in the scratch
+runs, so function_all is met at every corner. All ten wakeup runs (worst 431.2 ns at slow), all 40
+powerup runs (at most 7.422% flips, ones 46.875 to 52.344%) and both powerup_repeat runs (0%)
+completed with the figures of the CI run of 4f4cee2. powerup_repeat started at 65 minutes and took
+10.6 minutes, against 19 minutes before, so the run ended about 13 minutes after the last powerup run
+had started.
