@@ -10,9 +10,9 @@ gibkeysram power-up after stored data
 .param stored=1
 
 vdd vdd 0 {vdd}
-* the clock is stopped across the sleep, as the SoC gates it, and starts two cycles before PWR_EN
-* rises. The clear needs no clock (HOLD holds the control's clock), and at this bench's tolerances
-* the edges of a running clock over the sleep took a quarter of each run's timepoints
+* the clock is stopped across the sleep and starts two cycles before PWR_EN rises. The clear
+* needs no clock (HOLD holds the control's clock), and at this bench's tolerances the edges of a
+* running clock over the sleep took a quarter of each run's timepoints
 vclock clock_source 0 pulse(0 {vdd} 290n 100p 100p 9.9n 20n)
 
 xh clock_source clk pwr_en ce we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 q0 q1 q2 q3 q4 q5 q6 q7 rdy vdd vdd 0 gibkeysram_harness
