@@ -687,13 +687,18 @@ runs that the start-up glitch of DONE or MARK ended rerun on commit 2e5145c:
 | macro | 10 | 10, 0 errors (both slow runs from the rerun) | none |
 | wakeup | 10 | 8, worst 491.0 ns (slow) | fs seed 30001 at 485.5 ns and sf seed 30001 at 544.3 ns, both in the race |
 | powerup_repeat | 10 | 10, 0% flips at every corner, both stored patterns held in full before the sleep | none |
-| powerup | 40 | 5 of the 5 that ended, all at typ (2.734 to 4.297% flips) | none; the other 35 runs were not run, to leave the machine to the CI run |
+| powerup | 40 | 40 (rerun whole on commit c6012c8 after the CI run), 1.172 to 8.984% flips, ones 49.219 to 56.641% | none |
 
 The wakeup run at slow seed 30001 had first ended on MARK's glitch before PWR_EN rose; rerun with
 the guard it gave 451.2 ns, and its twin at seed 30002 gave 490.979 ns with and without the guard. The two
 wakeup stops fall in the race at the bench's own tolerances (`chgtol=1e-16`, 0.25 ns race
 steps), under which all ten CI runs of seeds 1 and 2 completed, so the wakeup row stays met on its
 locked seeds while a stop on other draws remains possible (pending harness_stops).
+
+On these seeds the powerup bench's worst point is fs at 85 C and 1.08 V (seed 30001, 8.984%),
+within the 15% limit and over the 8% stretch, and the enrollment at typ seed 30002 holds 56.641% ones, over
+the 55% stretch. The stretch rows are judged on seeds 1 and 2, where the CI run of 3007e97 gave
+at most 7.422% and 46.875 to 52.344%.
 
 ## The CI run of 3007e97
 
