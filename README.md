@@ -131,7 +131,9 @@ The plots are written by `make plots` (`scripts/plot_layout.py`).
 
 Measured in the CI run of 3007e97 (ten jobs sharing eight cores), so they are upper figures for
 one core. That whole `.ci/run` took 4637 s (77.3 min) from a clean clone with every run complete,
-within the 90 minutes asked for and over the 60 minute aim.
+within the 90 minutes asked for and over the 60 minute aim. It ended SIGNOFF PASS for
+`signoff/gibkeysram_array.toml` and SIGNOFF OPEN for `signoff/gibkeysram.toml`, where every
+failing row (the model and the sequencer, not built yet) is on the pending list.
 
 | bench | run time | budget on one core |
 |---|---|---|
