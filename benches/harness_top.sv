@@ -58,7 +58,12 @@ module harness_top(clk, quarter, rdy, q, pwr_en, ce, we, a, d, done, mark);
   reg mark_flag;
   reg mark_request;
 
+  // a gate netlist (GATES) has no parameters; its defaults are the same 16 and 4
+`ifdef GATES
+  gibkeysram_seq sequencer (
+`else
   gibkeysram_seq #(.MIN_OFF(16), .SETTLE(4)) sequencer (
+`endif
     .clk(clk),
     .rst_n(rst_n),
     .wake(wake),
@@ -71,6 +76,7 @@ module harness_top(clk, quarter, rdy, q, pwr_en, ce, we, a, d, done, mark);
     .key_byte(key_byte),
     .key_valid(key_valid),
     .key_done(key_done),
+    .fail(),
     .pwr_en(pwr_en),
     .ce(ce),
     .we(we),
@@ -169,6 +175,9 @@ module harness_top(clk, quarter, rdy, q, pwr_en, ce, we, a, d, done, mark);
   // the awake start (AWAKE_START) takes the array as a deck's initial conditions leave it:
   // powered, RDY set and the sequencer passing the host through
   task automatic start_awake;
+`ifdef GATES
+    $fatal(1, "harness: AWAKE_START sets the sequencer's registers, which a gate netlist lacks");
+`else
     sequencer.rst_meta = 1'b1;
     sequencer.rst_sync_n = 1'b1;
     sequencer.rdy_meta = 1'b1;
@@ -188,6 +197,8 @@ module harness_top(clk, quarter, rdy, q, pwr_en, ce, we, a, d, done, mark);
     sequencer.seq_ce = 1'b0;
     sequencer.seq_a = 5'd0;
     sequencer.host_owns = 1'b1;
+    sequencer.fail = 1'b0;
+`endif
   endtask
 
   initial begin

@@ -2,7 +2,9 @@
 
 module gibkeysram_seq #(
   parameter int MIN_OFF = 16,
-  parameter int SETTLE = 4
+  parameter int SETTLE = 4,
+  // twice the 1000 ns wake-up limit at 50 MHz is 100 cycles; 128 leaves margin over that
+  parameter int RDY_TIMEOUT = 128
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -17,6 +19,7 @@ module gibkeysram_seq #(
   output logic [7:0] key_byte,
   output logic       key_valid,
   output logic       key_done,
+  output logic       fail,
 
   output logic       pwr_en,
   output logic       ce,
@@ -29,9 +32,12 @@ module gibkeysram_seq #(
 
   // three cycles at least, so that both synchroniser flops have seen rdy after pwr_en fell
   localparam int OFF_CYCLES = (MIN_OFF < 3) ? 3 : MIN_OFF;
-  localparam int COUNT_BITS = $clog2(((OFF_CYCLES > SETTLE) ? OFF_CYCLES : SETTLE) + 1);
+  localparam int OFF_OR_SETTLE = (OFF_CYCLES > SETTLE) ? OFF_CYCLES : SETTLE;
+  localparam int COUNT_MAX = (OFF_OR_SETTLE > RDY_TIMEOUT) ? OFF_OR_SETTLE : RDY_TIMEOUT;
+  localparam int COUNT_BITS = $clog2(COUNT_MAX + 1);
   localparam logic [COUNT_BITS-1:0] OFF_LAST = COUNT_BITS'(OFF_CYCLES - 1);
   localparam logic [COUNT_BITS-1:0] SETTLE_LAST = COUNT_BITS'((SETTLE > 0) ? SETTLE - 1 : 0);
+  localparam logic [COUNT_BITS-1:0] TIMEOUT_LAST = COUNT_BITS'(RDY_TIMEOUT - 1);
 
   typedef enum logic [2:0] {
     OFF,
@@ -39,7 +45,8 @@ module gibkeysram_seq #(
     SETTLING,
     READ,
     DRAIN,
-    HOST
+    HOST,
+    FAILED
   } state_t;
 
   state_t                state;
@@ -90,6 +97,7 @@ module gibkeysram_seq #(
       issue <= 1'b0;
       ready <= 1'b0;
       key_done <= 1'b0;
+      fail <= 1'b0;
     end else if (!wake) begin
       // the off count restarts on every low wake, so a short sleep still gets the whole clear
       if (state != OFF) begin
@@ -105,6 +113,7 @@ module gibkeysram_seq #(
       issue <= 1'b0;
       ready <= 1'b0;
       key_done <= 1'b0;
+      fail <= 1'b0;
     end else begin
       key_done <= 1'b0;
       case (state)
@@ -122,9 +131,18 @@ module gibkeysram_seq #(
           end
         end
 
+        // the header is switched off on a time-out, so a dead header does not sit powered until
+        // wake falls; the next wake starts again from the whole off time
         WAIT_RDY: begin
           if (rdy_sync) begin
             state <= SETTLING;
+            count <= '0;
+          end else if (count == TIMEOUT_LAST) begin
+            state <= FAILED;
+            pwr_en <= 1'b0;
+            fail <= 1'b1;
+          end else begin
+            count <= count + 1'b1;
           end
         end
 
@@ -156,7 +174,7 @@ module gibkeysram_seq #(
           end
         end
 
-        HOST: begin
+        HOST, FAILED: begin
         end
 
         default: begin
