@@ -5,7 +5,7 @@ include Makefile.cosim
 
 CONFIGS := signoff/gibkeysram_array.toml signoff/gibkeysram.toml
 
-.PHONY: all build layout lumped rules plots check-generated unit test demo convergence timing header retention guards crossings robustness clean
+.PHONY: all build layout lumped rules plots datasheet-plots check-generated unit test demo convergence timing header retention guards crossings robustness seqbench seqflow gates trade ce_lead clean
 
 all: build
 
@@ -29,6 +29,14 @@ build/lumped/gibkeysram_array.spice: build/layout/gibkeysram_array.gds cells/gib
 # the committed layout plots of the README
 plots: layout
 	$(PYTHON) scripts/plot_layout.py build/layout/gibkeysram_array.gds doc
+
+# the datasheet's plots from the runs of a finished `signoff run` (or of CI, RUNS=<its build>/signoff/gibkeysram)
+RUNS ?= build/signoff/gibkeysram
+RUN_NAME ?= the last signoff run
+
+datasheet-plots:
+	$(PYTHON) scripts/plot_datasheet.py --wakeup $(RUNS)/spec/wakeup/typ_sample_1 --read $(RUNS)/spec/read/typ \
+		--powerup $(RUNS)/spec/powerup --run "$(RUN_NAME)" doc
 
 # the project's own measurement of LU.b and the wide-line spacing rules on the drawn array
 rules: layout
@@ -122,6 +130,64 @@ robustness: build
 	signoff sim $(CONFIG) macro wakeup powerup powerup_repeat --corner typ,slow,fast,sf,fs --samples 2 \
 		--seed 3 -j 8 --out build/robustness
 	grep -il "timestep too small" build/robustness/spec/*/*/run.log | wc -l
+
+# CE's precharge lead: reads from the lowest bitline start with CE rising ever later before the
+# CLK rise, at slow and sf; the shortest lead that reads right with 150 mV at SAE goes into the
+# sequencer's constraints (flow/constraint.sdc)
+CE_LEADS := 0.25n,0.3n,0.35n,0.4n,0.45n,0.5n,0.75n,1n,1.5n,2n,3n,5n,9n
+
+ce_lead: build $(OUTSIDE)
+	signoff sim $(OUTSIDE) ce_lead --corner slow,sf --at case=0,1 --at lead=$(CE_LEADS) -j 4 --out build/ce_lead
+	$(PYTHON) -m measure.ce_lead build/ce_lead/spec/ce_lead
+
+# the sequencer's self-checking bench in Icarus, on the RTL
+seqbench:
+	$(PYTHON) -m measure.seqbench --out build/seqbench
+
+# the sequencer through the kit's stock OpenROAD flow at slow and fast; the routed netlist is left
+# in build/seqflow
+SEQ_NETLIST := build/seqflow/gibkeysram_seq.v
+STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+seqflow:
+	sh flow/run.sh
+
+$(SEQ_NETLIST): $(SEQ_RTL) $(wildcard flow/*)
+	sh flow/run.sh
+
+build/sim/harness_gates: $(SEQ_NETLIST) $(HARNESS_TOP) | build/sim
+	iverilog -g2012 -DGATES -s harness_top -o $@ $(HARNESS_TOP) $(STDCELL_VERILOG)/sg13g2_udp.v \
+		$(STDCELL_VERILOG)/sg13g2_stdcell.v $(SEQ_NETLIST)
+
+# the routed netlist in place of the RTL: the sequencer's bench, then the demo's power-up and key
+# stream in the macro's own run at typical, both seeds
+GATES := build/gates
+
+gates: build $(OUTSIDE) build/sim/harness_gates
+	$(PYTHON) -m measure.seqbench --netlist $(SEQ_NETLIST) --out $(GATES)/seqbench
+	mkdir -p $(GATES)
+	sed 's|build/sim/harness"|build/sim/harness_gates"|' benches/demo.sp > $(GATES)/gates.sp
+	printf '\n[[bench]]\nname = "gates"\ndeck = "$(GATES)/gates.sp"\nminutes = 60\n' | cat $(OUTSIDE) - > $(GATES)/config.toml
+	signoff sim $(GATES)/config.toml gates --corner typ --samples 2 -j 2 --out $(GATES)/run
+	for sample in 1 2; do $(PYTHON) scripts/show_response.py $(GATES)/run/spec/gates/typ_sample_$$sample 1.2 || exit 1; done
+
+# the cell trade: the chosen cell and four neighbours, each through the rows of the snm, write, leak
+# and model benches at their own corners, on the schematic array; the table goes to
+# build/trade/table.md. A variant that misses a row still goes into the table, so signoff's exit is
+# not taken; the table fails on a run that left a row short of its samples
+TRADE := build/trade
+TRADE_VARIANTS := chosen scaled_up scaled_down wide_pull_down pull_up_018
+TRADE_JOBS ?= 4
+
+trade: build
+	$(PYTHON) scripts/trade_cells.py $(TRADE)
+	for variant in $(TRADE_VARIANTS); do \
+		signoff sim $(TRADE)/$$variant/config.toml snm write leak --schematic -j $(TRADE_JOBS) \
+			--out $(TRADE)/$$variant/memory; \
+		signoff sim $(TRADE)/$$variant/config.toml model -j $(TRADE_JOBS) --out $(TRADE)/$$variant/model; \
+	done
+	$(PYTHON) -m measure.trade $(TRADE) > $(TRADE)/table.md
+	cat $(TRADE)/table.md
 
 clean:
 	rm -rf build

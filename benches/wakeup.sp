@@ -106,5 +106,8 @@ echo "t_vdda_ns = $&t_vdda_ns"
 echo "t_cells_ns = $&t_cells_ns"
 echo "t_bitlines_ns = $&t_bitlines_ns"
 echo "rdy_edges = $&rdy_edges"
+
+* waveforms for the datasheet's plots: the header, and the cells of one diagonal resolving
+wrdata wakeup_waves.txt v(pwr_en) v(xh.xmacro.vdda) v(xh.xmacro.xheader.gate) v(rdy) split_min split_0_0 split_1_1 split_2_2 split_3_3 split_4_4 split_5_5 split_6_6 split_7_7 split_8_8 split_9_9 split_10_10 split_11_11 split_12_12 split_13_13 split_14_14 split_15_15
 .endc
 .end

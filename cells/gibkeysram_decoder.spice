@@ -7,7 +7,8 @@ XNA SEL PA N1 VSS sg13_lv_nmos w=0.60u l=0.13u
 XNB N1 PB N2 VSS sg13_lv_nmos w=0.60u l=0.13u
 XNE N2 WLEN VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 
-* wordline nand2: 16 access gates plus 8 fF of wire, about 20 fF; rises in ~60 ps at typ
+* wordline nand2: 32 access gates and 4 dummy gates plus 5 fF of drawn wire, about 18 fF;
+* rises in ~60 ps at typ
 XPD WL SEL VDD VDD sg13_lv_pmos w=1.20u l=0.13u
 XPC WL CLRB VDD VDD sg13_lv_pmos w=1.20u l=0.13u
 XND WL SEL N3 VSS sg13_lv_nmos w=1.00u l=0.13u

@@ -43,14 +43,19 @@ not built yet, the row says so, and the part stands on the pending list (signoff
      - serious
      - The key failure target is 1e-6 at the worst point with noise, so p must stay at or below
        11.3%.
-     - Not built yet: the model prints key_fail_log10 and its unit test checks the tail at
-       p = 0.15.
+     - The model prints key_fail_log10 at the worst point with noise (an estimate from .noise),
+       and its unit tests check the tail at p = 0.15 (1.94e-3) and p = 0.113. In the CI run of
+       b2d100a it gave -10.6 and -9.0 at typ; at fs the model gave -3.7 and -4.7, over the
+       budget, which stands open with the choice of the cell (pending cell_choice).
    * - B4
      - Scaling the whole cell leaves the noise-free flip fraction unchanged.
      - serious
      - The trade table holds a variant with another pull-up to pull-down mismatch ratio and one
        with another length, beside the chosen cell and its scaled neighbours.
-     - Not built yet: the trade-table make target and its recorded results.
+     - ``make trade`` runs the chosen cell, the cell scaled up and down, another pull-up to
+       pull-down mismatch ratio and another pull-up length through the snm, write, leak and model
+       benches; the table is in the datasheet. The powerup bench on each candidate is not built
+       yet (pending cell_choice).
    * - B5
      - A 1.0/0.13 input pair needs about 112 mV of split, above the planned 100 mV, and the access
        budget did not add up.
@@ -98,7 +103,9 @@ not built yet, the row says so, and the part stands on the pending list (signoff
      - serious
      - The model finds each cell's decision offset at the enrollment point and at the four points
        with one draw and predicts the flips from the fitted correlation.
-     - Not built yet: the model, its unit tests and the model_agreement_pp goal.
+     - The model (model/) and its unit tests, a synthetic correlation with a known flip fraction
+       and the worst point in both orders among them. The goal model_agreement_pp was met in the
+       CI run of b2d100a: the model gave 3.444% at typ against 3.711% from the transistors.
    * - L3
      - After RDY the header gate is held by nothing but off devices and drifts up in retention.
      - moderate
@@ -136,7 +143,9 @@ not built yet, the row says so, and the part stands on the pending list (signoff
        as the input and output delays in the sequencer's OpenROAD constraints.
      - ``make timing`` measures setup and hold of each input group on the control block and
        clock-to-Q on the whole macro at every corner (design notes and README). The sequencer's
-       flow is not built yet.
+       flow (flow/constraint.sdc) takes the worst of them, and CE's measured precharge lead, as
+       its port delays. Rows sequencer_setup and sequencer_hold were met in the CI run of b2d100a
+       (1.720 and 0.125 ns).
    * - V1
      - In the macro bench at fast every read returns the next word, because the logic in the
        co-simulation sees a Q edge less than 1 ns after CLK in the same tick as that edge.
@@ -230,6 +239,95 @@ not built yet, the row says so, and the part stands on the pending list (signoff
        the corners of ``make crossings`` left the CI's configuration (two read runs fewer).
        powerup_repeat, which signoff starts last, stops the bench clock across the sleep and
        uses KLU (a quarter fewer timepoints, 27% less time an analysis).
-     - ``.ci/run`` prints its wall time: 4637 s (77.3 min) for 3007e97 with every run complete,
-       against 5605 s for 4f4cee2; over the 60 minute aim. The measured cost of each setting is
-       in the design notes.
+     - ``.ci/run`` prints its wall time: 5286 s (88.1 min) for b2d100a with every run complete,
+       with the model, the sequencer's bench and flow and two more planted faults added since
+       3007e97 (4637 s, 77.3 min); within 90 minutes and over the 60 minute aim. The measured
+       cost of each setting is in the design notes.
+   * - W1
+     - The dummy ring's nodes are tied to the rails, so an edge cell has one node beside a fixed VSS
+       node and the other beside a racing cell (at r0c15 q - qb is -0.051 fF to VSS), while the
+       benches move that coupling to VSS and never see it.
+     - serious
+     - Live dummy cells (wordline at VSS, nodes free, on VDDA), or a measured bias that is small
+       against the spread of the decision.
+     - Not built yet: the edge-cell bias on Magic's netlist, before and after (pending
+       edge_cells).
+   * - W2
+     - The race benches simulate the extraction with every coupling between unjoined nets moved to
+       VSS. On Magic's netlist the powerup bench moved 1 to 12 cells and the flip figure by up to
+       2.3 points.
+     - serious
+     - The race benches run on Magic's netlist, or on a simplification shown within 2 cells of it.
+     - Not built yet (pending lumped_race).
+   * - W3
+     - With RDY held low the sequencer waits with PWR_EN high for ever and no output says so.
+     - serious
+     - A time-out counted in cycles (RDY_TIMEOUT, at least twice the wake-up limit at 50 MHz)
+       raises the output fail and drops PWR_EN. fail holds until wake falls, and the next wake
+       tries again after the minimum off time.
+     - The sequencer bench (rows sequencer_bench and sequencer_reset) holds RDY stuck low, RDY late
+       but inside the time-out, and wake falling while fail is up: 0 failures in 11090 checks and
+       no unknown output in the CI run of b2d100a, and the same on the flow's gate netlist
+       (``make gates``).
+   * - W4
+     - The bitlines are precharged only in the CLK-low phase with CE high, so CE's real setup is
+       the precharge's lead, not the latch's -0.041 ns of the timing table.
+     - moderate
+     - The shortest CE lead that still reads right from the lowest bitline start is measured at
+       slow and sf and given to the sequencer's constraints (0.55 ns), and the sequencer
+       launches CE half a cycle ahead of the edge.
+     - ``make ce_lead`` (benches/ce_lead.sp): 0.532 ns at slow for the first access after RDY,
+       0.433 ns at slow after a write, 0.377 and 0.327 ns at sf, nominal models. The timing
+       table of the datasheet carries it, and row sequencer_setup is met with it.
+   * - W5
+     - No fill exclusion is drawn, so chip fill can land on the cells off their pitch.
+     - moderate
+     - The kit's no-fill layers over the array.
+     - Not built yet (pending nofill).
+   * - W6
+     - The write bench's bitline (7.2 fF) and the replica bitline (10 fF) keep their estimates,
+       where the extracted bitline is 15.5 fF.
+     - moderate
+     - Both take the extracted load.
+     - Not built yet (pending extracted_loads).
+   * - W7
+     - LU.a is not measured by the project's rule script, and LU.b has 0.29 um left.
+     - minor
+     - The rule script also measures LU.a.
+     - Not built yet (pending rule_lu_a).
+   * - W8
+     - The sleep current (PWR_EN low) is given nowhere, although the radio spends most of its
+       time there.
+     - minor
+     - A bench prints the macro's VDD current with PWR_EN low after a clear, at typ and fast.
+     - Not built yet (pending sleep_current).
+   * - W9
+     - The wordline driver's comment counted 16 access gates where a row has 32 plus 4 dummy
+       gates.
+     - minor
+     - The comment now counts 32 access gates, 4 dummy gates and the drawn wire.
+     - Read in cells/gibkeysram_decoder.spice. No simulation changes.
+   * - W10
+     - The kit's own SRAM cell flipped in 1.6 to 4.3% of the cells where this cell flipped in
+       3.5 to 9.0%, but its array leaked 434 and 442 nA at fast, over the limit.
+     - serious
+     - The cell is to be chosen from a transistor-level trade that includes the kit's cell and
+       cells between the two, taking the fewest flips at the worst point that meets every binding
+       row with margin.
+     - ``make trade`` runs the chosen cell and four neighbours through the snm, write, leak and
+       model benches (datasheet, cell trade). Not built yet: the powerup bench on the kit's cell and
+       the cells between (pending cell_choice).
+   * - W11
+     - The write bench takes each wordline's first rising crossing, and a start-up glitch can come
+       first.
+     - moderate
+     - Take the first rise after the start-up, with a glitch case in the measurement's tests.
+     - Not built yet (pending write_glitch). The present cell's worst write time is 0.471 ns
+       (CI run of 6636793), which a glitch taken for the wordline's rise would have lengthened by
+       the whole delay from the glitch to the real rise.
+   * - W12
+     - The race benches' save, split and initial-condition lines spell the extracted node names,
+       so the powerup bench records nothing on the schematic array.
+     - minor
+     - Generate the names for the netlist that the run uses.
+     - Not built yet (pending schematic_names).

@@ -49,27 +49,33 @@ SystemVerilog in `rtl/`. It runs inside the macro's ngspice run through d_cosim 
 
 The array is simulated from its extracted layout (Magic, capacitance only, with the coupling
 between nets that no device joins split to VSS, see the design notes), and every other block from
-its schematic. Two mismatch seeds are run unless the row says otherwise. The figures of rows whose
-circuit or bench did not change since come from the CI run of 6636793; the harness rows come from
-the CI run of 3007e97 (whose whole `.ci/run` passed); the others come from `signoff sim` runs of
-commit 1a53304 (or 372d501, which changes only the powerup benches' driver count), named in the
-last column. The header rows come from the header's own block bench on the
-schematic.
+its schematic. Two mismatch seeds are run unless the row says otherwise. Every locked row comes
+from the CI run of commit b2d100a (a whole `.ci/run` from a clean clone, see run times below), in
+which no run stopped. The header rows come from the header's own block bench on the schematic,
+and the rows outside CI name their make target and commit. The datasheet (doc/datasheet.md) holds
+the same figures by corner.
 
 | figure | limit | result | bench, corner, run |
 |---|---|---|---|
-| read access, CLK to Q | at most 5 ns | 1.171 typ, 1.927 slow, 0.850 fast, 1.548 sf, 1.509 fs ns; read_errors 0 | read, nominal models, 1a53304 |
-| read power at 50 MHz | at most 0.3 mW | 0.0892 mW | read, typ, 1a53304 |
-| bitline split at SAE | at least 150 mV (budget) | 269.6 typ, 257.3 slow, 290.5 fast, 237.7 sf, 280.1 fs mV | read, nominal models, 1a53304 |
-| read SNM, worst of 40 samples, 1.08 V | at least 40 mV | 132.0 typ, 187.0 slow, 67.3 fast, 180.0 sf, 79.1 fs mV | snm, bitcell alone, CI run of 6636793 |
-| write, 2 ns wordline, worst of 40 samples | complete | 0.471 ns | write, slow, bitcell column, CI run of 6636793 |
-| whole macro, errors | 0 | 0 at every corner, both seeds, each with 64 reads, two write passes and one stream; worst bitline split 195.7 mV, one RDY edge in each run | macro, CI run of 3007e97 |
-| wake-up, PWR_EN to settled and precharged array | at most 1000 ns | 310.5 and 310.8 typ, 431.2 slow, 230.3 fast, 351.1 sf, 291.1 fs ns (worst seed); the bitlines are precharged at the sequencer's first read | wakeup, CI run of 3007e97 |
-| power-up flips against the 25 C, 1.2 V enrollment | at most 15% | at most 7.422% over all 40 runs (fast, 85 C, 1.08 V, seed 2), none stopped | powerup, CI run of 3007e97 |
-| ones in the response | 45 to 55% (stretch) | 46.875 to 52.344% over the 40 runs | powerup, CI run of 3007e97 |
-| bits following stored data after a power-down | 0 | 0 and 0% at typ; 0% at every corner on seeds 30001 and 30002 | powerup_repeat, clock stopped across the sleep, CI run of 3007e97 and `make robustness` |
-| retention leakage of the array | at most 300 nA | 274.0 and 276.4 nA fast; 3.50 and 3.53 nA typ | leak, 1a53304 |
-| retention leakage of the drawn array alone | at most 300 nA | 274.0 and 276.4 fast, 3.50 and 3.52 typ, 0.186 slow nA | array_leak, own configuration, 1a53304 |
+| read access, CLK to Q | at most 5 ns | 1.171 typ, 1.927 slow, 0.850 fast, 1.548 sf, 1.509 fs ns; read_errors 0 | read, nominal models, CI run of b2d100a |
+| read power at 50 MHz | at most 0.3 mW | 0.0892 mW | read, typ, CI run of b2d100a |
+| bitline split at SAE | at least 150 mV (budget) | 269.6 typ, 257.3 slow, 290.5 fast, 237.7 sf, 280.1 fs mV | read, nominal models, CI run of b2d100a |
+| read SNM, worst of 40 samples, 1.08 V | at least 40 mV | 132.0 typ, 187.0 slow, 67.3 fast, 180.0 sf, 79.1 fs mV | snm, bitcell alone, CI run of b2d100a |
+| write, 2 ns wordline, worst of 40 samples | complete | 0.471 ns | write, slow, bitcell column, CI run of b2d100a |
+| whole macro, errors | 0 | 0 at every corner, both seeds, each with 64 reads, two write passes and one stream; worst bitline split 195.7 mV, one RDY edge in each run | macro, CI run of b2d100a |
+| wake-up, PWR_EN to settled and precharged array | at most 1000 ns | 310.8 typ, 431.2 slow, 230.7 fast, 351.1 sf, 291.1 fs ns (worse seed); the bitlines are precharged at the sequencer's first read | wakeup, CI run of b2d100a |
+| power-up flips against the 25 C, 1.2 V enrollment | at most 15% (stretch 8%) | at most 7.422% over the 40 runs of seeds 1 and 2 (fast, 85 C, 1.08 V, seed 2); at most 8.984% over every draw run, seeds 30001 and 30002 included (fs, 85 C, 1.08 V, seed 30001) | powerup, CI run of b2d100a; `make robustness` on 3703463 and c6012c8 |
+| ones in the response | 45 to 55% (stretch) | 46.875 to 52.344% on seeds 1 and 2; 46.875 to 56.641% over every draw run | powerup, CI run of b2d100a; `make robustness` |
+| power-up flips at typ, mean of two seeds of the worst point | stretch, compared with the model | 3.711% (85 C, 1.08 V) | powerup, CI run of b2d100a |
+| power-up flips, model, noise-free | within 5 points of the transistors at typ | 3.580 and 3.308% (mean 3.444%), 0.27 points from the transistors; 10.947 and 8.741% at fs | model, CI run of b2d100a (typ), `signoff sim` of the model of 463cbd6 (fs) |
+| flips with noise and key failure after BCH[255,21,111], estimates from .noise | key failure at most 1e-6 (budget) | typ: 8.39 and 9.26%, log10 key failure -10.6 and -9.0; fs: 13.66 and 12.55%, log10 -3.7 and -4.7 (over the budget) | model, as above |
+| bits following stored data after a power-down | 0 | 0 and 0% at typ; 0% at every corner on seeds 30001 and 30002 | powerup_repeat, clock stopped across the sleep, CI run of b2d100a and `make robustness` |
+| retention leakage of the array | at most 300 nA | 274.0 and 276.4 nA fast | leak, CI run of b2d100a |
+| retention leakage of the drawn array alone | at most 300 nA | 274.0 and 276.4 fast, 3.50 and 3.52 typ, 0.186 slow nA | array_leak, own configuration, CI run of b2d100a |
+| sequencer bench | 0 failures, 0 unknown outputs after reset | 0 of 11090 checks failed, 0 unknown outputs | seqbench, Icarus, CI run of b2d100a |
+| sequencer flow, slow and fast, 5% derate | slack at least 0, no route violation | setup 1.720 ns, hold 0.125 ns, 0 violations, 309 cells | seqflow, CI run of b2d100a |
+| sequencer gate netlist in the macro's run | - | 0 stream errors on both typical seeds, keys equal to the RTL's | `make gates` on c5cc604 |
+| CE lead before CLK rise (precharge) | - | 0.532 ns slow, 0.377 ns sf (first access after RDY, 150 mV at SAE) | the sweep of `make ce_lead` on the sources of b2d100a, nominal models |
 | header wake-up | budget 500 ns at slow | 178.0 typ, 332.2 slow, 104.3 fast, 230.2 sf, 157.2 fs ns | header block bench (`make header`) |
 | header detector edges | one a power-up | one each of STEP_SEEN, GATE_LOW, VOK and RDY at every corner | header block bench |
 | header gate over a 1 ms hold | stays at VSS | at most 0.20 mV above VSS, RDY at 100% | `make retention`, fast and fs at 1.32 V |
@@ -129,23 +135,28 @@ The plots are written by `make plots` (`scripts/plot_layout.py`).
 
 ## Bench run times
 
-Measured in the CI run of 3007e97 (ten jobs sharing eight cores), so they are upper figures for
-one core. That whole `.ci/run` took 4637 s (77.3 min) from a clean clone with every run complete,
-within the 90 minutes asked for and over the 60 minute aim. It ended SIGNOFF PASS for
-`signoff/gibkeysram_array.toml` and SIGNOFF OPEN for `signoff/gibkeysram.toml`, where every
-failing row (the model and the sequencer, not built yet) is on the pending list.
+Measured in the CI run of b2d100a (ten jobs sharing eight cores), from each run's files, so they
+are upper figures for one core. That whole `.ci/run` took 5286 s (88.1 min) from a clean clone
+with an empty HOME and every run complete, within the 90 minutes asked for and over the 60 minute
+aim. For its first hour a second run of the same configuration shared the machine at the lowest
+priority, taking about 2% of a core for each of its ten jobs. Both configurations ended SIGNOFF
+PASS (`signoff/gibkeysram_array.toml` and `signoff/gibkeysram.toml`), and `.ci/run` exited 0. The
+rows left in `signoff/pending` are parts not built yet, under the project's own keys.
 
 | bench | run time | budget on one core |
 |---|---|---|
-| macro | 32.8 to 45.0 min a whole run (4.0 to 4.2 us simulated); 87 to 93 min in the CI run of c62908a before the tolerances were loosened | 8 min |
-| wakeup | 5.9 to 10.5 min | 2 min |
-| powerup | 3.0 to 6.7 min | 2 min |
-| powerup_repeat | 10.6 min, two analyses each to RDY | 2 min |
-| read | 2.6 to 2.9 min | 3 min |
-| leak | 9 s for 400 us of settling | 1 min |
+| macro | 34.7 to 47.3 min a whole run (4.0 to 4.2 us simulated) | 8 min |
+| wakeup | 6.2 to 11.0 min | 2 min |
+| powerup | 2.7 to 6.0 min | 2 min |
+| powerup_repeat | 13.5 and 13.8 min, two analyses each to RDY | 2 min |
+| read | 2.6 to 3.2 min | 3 min |
+| leak | 12 s for 400 us of settling | 1 min |
 | snm | under 2 s a sample | 10 s a sample |
-| write | 15 to 27 s a sample | 10 s a sample |
-| demo (outside CI) | about 12 CPU minutes a run at typ with eighteen runs sharing the machine, 1.39 us simulated (`make demo` on 3703463) | - |
+| write | 12 to 24 s a sample | 10 s a sample |
+| model | about 2 min a run (about 1 min of ngspice alone) | 3 min |
+| seqbench | under 1 s | - |
+| seqflow | 2.1 min, synthesis to routing on two threads | - |
+| demo (outside CI) | 12.1 and 12.2 min for the two typical seeds run side by side on a shared machine, 1.39 us simulated (`make demo` on c5cc604); 11.1 and 11.3 min with the gate netlist (`make gates`) | - |
 
 The macro bench is far over its budget: its circuit has about 9000 equations whose device
 evaluation takes about 13 ms a Newton iteration alone and about 24 ms with eight runs at once
@@ -153,6 +164,16 @@ evaluation takes about 13 ms a Newton iteration alone and about 24 ms with eight
 costs tens of timepoints. The bench now runs at loosened tolerances with fine steps through its
 power-up race only, which halves the timepoints of its accesses (design notes, run time of the
 macro bench: tolerances).
+
+## Release
+
+`signoff run --release signoff/gibkeysram_array.toml` on the array of commit b2d100a ended
+SIGNOFF PASS. The release run of `signoff/gibkeysram.toml` has not been made: it is a whole run of
+that configuration (88 min in the CI run of b2d100a), which did not fit in the time left after
+that CI run. Two attempts, one beside the CI run at the lowest priority and one after it, were
+stopped before any of their runs had ended. In the CI run of b2d100a that configuration ended SIGNOFF PASS with no
+row of its own on the pending list. The pending list still holds parts not built yet, under the
+project's own keys, so the macro is not released.
 
 ## Use
 
@@ -169,6 +190,12 @@ macro bench: tolerances).
     make crossings    # each block's shortest bench at the crossings of the ranges
     make convergence  # the powerup bench against a tighter run at three corners
     make robustness   # the harness benches with two further seeds at every corner
+    make seqbench     # the sequencer's self-checking bench in Icarus
+    make seqflow      # the sequencer through the kit's stock OpenROAD flow
+    make gates        # the flow's gate netlist in the sequencer bench and in the macro's demo run
+    make trade        # the cell trade: the chosen cell and four neighbours
+    make ce_lead      # CE's precharge lead before CLK rise at slow and sf
+    make datasheet-plots  # the datasheet's plots under doc/, from a finished CI run
 
 The targets after `make test` run outside CI, from build/outside.toml, the configuration with
 the benches of benches/outside.toml added (no row names them).
@@ -185,7 +212,7 @@ configuration the coupling capacitors between nets that no device joins are spli
 (`make lumped`, see the design notes on run time).
 
 The tools used are ngspice (with d_cosim), Icarus Verilog, Magic and netgen (through signoff),
-KLayout's Python module (`klayout` from PyPI), Python 3 with NumPy and pytest, and the IHP SG13G2
+KLayout's Python module (`klayout` from PyPI), Python 3 with NumPy, pytest and Matplotlib (the datasheet's plots), OpenROAD-flow-scripts (`$FLOW_HOME`, the sequencer's flow), and the IHP SG13G2
 PDK under `$PDK_ROOT`.
 
 ## Files
@@ -195,9 +222,12 @@ PDK under `$PDK_ROOT`.
 | cells/ | one subcircuit a block: bitcell, array (generated), decoder, prewr, colmux, sa, header, ctrl, and the top gibkeysram |
 | layout/ | the klayout.db script that draws the array |
 | rtl/ | the sequencer |
+| model/ | the Python model of power-up errors and noise, and its block run on the bitcell |
+| flow/ | the sequencer's OpenROAD flow configuration, constraints and run script |
+| benches/seq/ | the sequencer's Icarus bench and its model of the macro's port |
 | benches/ | ngspice decks, the shared harness, the Icarus side of the harness, and generated initial conditions and cell-split lines |
 | measure/ | measurement scripts, including the layout rule measurement, with their tests in tests/ |
-| scripts/ | the array netlist, initial-condition and save-line generator, the coupling split of the extracted array, the layout plotter and the response printer of `make demo` |
+| scripts/ | the array netlist, initial-condition and save-line generator, the coupling split of the extracted array, the bitcell variants of the trade, the layout and datasheet plotters and the response printer of `make demo` |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | tests/ | unit tests, their inputs (cases/) and the planted faults (faults/) |
-| doc/ | the design review table, the design notes and the layout plots |
+| doc/ | the datasheet, the design review table, the design notes and the plots |

@@ -711,3 +711,118 @@ powerup runs (at most 7.422% flips, ones 46.875 to 52.344%) and both powerup_rep
 completed with the figures of the CI run of 4f4cee2. powerup_repeat started at 65 minutes and took
 10.6 minutes, against 19 minutes before, so the run ended about 13 minutes after the last powerup run
 had started.
+
+## Sequencer time-out
+
+With RDY held low (a header that never finishes, a brown-out) the sequencer waited with PWR_EN high
+for ever, and no output told the SoC. It now counts RDY_TIMEOUT cycles (128, 2.56 us at 50 MHz,
+over twice the 1000 ns wake-up limit) from PWR_EN's rise, then drops PWR_EN and raises fail, which
+holds until wake falls. The next wake waits the whole off time again. With RDY in time the outputs
+are those of the previous RTL cycle for cycle: both harness builds gave the same outputs, stream
+and read logs for RDY at 40, 300, 491, 1000 and 2400 ns, and inside the sequencer bench the old
+and new RTL differed only where RDY was stuck.
+
+## Gate runs of the sequencer bench
+
+The kit's cell models have no delays in Icarus, so in a netlist with a clock tree a flop clocked a
+delta earlier can race into the next one. One of four synthesised netlists with random clock
+buffer depths read a word one edge early. The sequencer bench therefore gives every flip-flop
+0.1 ns from clock to output through SDF, after renaming the flops to plain names, because
+Icarus 13 skipped a wrong escaped instance name without a message (and ignored the SDF wildcard
+instance). Icarus 13 also returned 1 from `$isunknown` on an expression whose bits were all known,
+so the port model tests for unknown bits by a reduction.
+
+## Sequencer flow: CE's lead
+
+With CE's output delay at half a period (a stand-in for the precharge lead before it was measured),
+the routed sequencer missed setup by 1.061 ns at slow and 0.438 ns at fast, on the ce port alone.
+CE is launched at the falling edge, so a budget that ends at that edge cannot be met once the
+clock tree (0.36 ns at slow), the flop and the port mux are added. The constraint now carries the
+measured lead (see CE's precharge lead). The installed OpenROAD's `report_worst_slack` takes no
+`-corner` (STA-0562), so flow/report.tcl reads `worst_slack -corner` for each corner.
+
+## The sequencer's gate netlist in the macro's run
+
+`make gates` on the sequencer and harness of commit c5cc604 put the routed netlist of the
+sequencer's flow (312 cells, kit cell models in Icarus) in place of the RTL in the demo run at
+typical, both seeds. Both streamed their 32 words with 0 stream errors, and the keys were equal word
+for word to those of the RTL (`make demo` on the same sources): 85 43 f6 d8 ... 4f dc for seed 1 and
+2a 81 58 9a ... f1 37 for seed 2. DONE rose 0.6 ns earlier with the gates (1390.34 against 1390.94
+and 1390.96 ns), because the kit's cell models bring a 10 ps time precision to the logic where the
+RTL harness keeps whole nanoseconds. The sequencer bench on the same netlist gave 0 failures in
+11090 checks and no unknown output.
+
+## Power-up model: the decision offset
+
+The model's first decision offset was the difference of the two inverters' trip points at the VDDA
+where the cells separate in the block's own ramp. Its sign matched that ramp in only 64 to 77% of
+cells, and it predicted 1.1% flips at typical where the powerup bench gives 3.7%. The cause is
+that the race is seeded well below the trip point. While the split forms (VDDA 0.25 to 0.45 V at
+typical), both nodes sit near a fifth of VDDA, the pull-downs carry almost nothing, and the two
+pull-ups charge equal nodes. On seed 1 the race followed the pull-up pair's threshold difference
+alone (its sign matched the ramp in 98% of cells, the pull-down pair's in 59%), while the trip
+point weighs both pairs by about one half and so followed the pull-down pair, whose mismatch is
+twice as large. The bitcell's comment, which gave the pull-down pair most of the decision, was
+wrong in the same way and now says so.
+
+The offset is now VT ln(Iq / Iqb), from the two nodes' charging currents with both nodes forced to
+the ramp's common level at the VDDA where the median split passes 1% of VDDA. Its sign matches the
+ramp in 95.6 to 98.4% of cells over six draws at typical, and the model gives 3.44% at typical
+(mean of seeds 1 and 2) and 9.84% at fs. The noise term is the .noise of the same node currents,
+referred through the logarithm and integrated up to G / (4 C), the noise bandwidth of the split's
+regeneration at that bias. White noise injected into the ramp (scratch runs, seed 1) gave 5.9
+flips a run at 25 C against 5.4 to 6.6 predicted with that band, where the split's growth time had
+predicted about twice the measured flips. A static offset still misses part of the ramp's change
+with temperature: over six draws at typical the model predicts 13.1 flips at 85 C and 1.08 V where
+the block's ramp flipped 20 of 384 cells. A bisected dynamic offset (the pull-up shift at which a
+cell's outcome turns) follows the ramp by construction, but took 205 s for three points, over the
+model's 3 minute budget, so it is not used.
+
+## Planted faults
+
+The bitcell fault (tests/faults/pull_down_long.patch) draws the pull-down pair at the pull-up's
+length, 0.22/0.35 um, as when the pull-up lines are copied and only the model and width are
+changed. The cell ratio falls from 1.47 to 0.54. Row read_snm catches it: on the faulty cell the
+snm bench gave -6.84 and 3.81 mV at fast and 1.08 V (two samples, `signoff sim` on a copy with the
+faulty cell), against at least 40 mV. It also moves the model: at typical seed 2 the model gave
+23.2% flips (sign agreement 96.9%) against 3.31% for the right cell. At seed 1 the model stopped,
+because cell 11 had a node that did not charge at the race's common level, and it exits with an
+error rather than print a figure. The sequencer fault (tests/faults/seq_off_done_kept.patch) keeps
+the off-done flag across a sleep, so PWR_EN rose again after 3 cycles low. The sequencer bench
+counted 13 failures on the RTL and on a synthesised netlist of the patched RTL.
+
+## CE's lead before the CLK rise
+
+The bitlines are precharged only while CLK is low with CE high through the open CE latch, so CE's
+setup is the precharge's lead and not the latch's. benches/ce_lead.sp reads with CE rising a swept
+lead before the edge in two cases: the first access after RDY with every bitline at VSS, and a
+read right after a write of the inverse word to the same columns. `make ce_lead` takes the
+shortest lead above which every lead reads without error with at least 150 mV at SAE. With
+nominal models, and leads from CE to CLK at the pins, it found 0.532 ns at slow after RDY,
+0.433 ns at slow after a write, and 0.377 and 0.327 ns at sf (52 runs, none stopped). From
+0.78 ns up the split stays within 7 mV of its value at 9 ns. At the default relative tolerance the
+split near the shortest lead read 16 mV above a run with 10 ps steps, and with trapezoidal
+integration 18 mV below it, so the bench runs at `reltol=1e-4`, within 2 mV of that run. The
+sequencer's constraints take 0.55 ns, which leaves 18 ps over the measured lead, and the sequencer
+launches CE half a cycle ahead of the edge.
+
+Found on the way and not mended: after an access with CE low in the next cycle, PRE_B pulses low
+for about 0.4 ns at the CLK fall (slow, default tolerance), because the CE latch holds its high
+output until CK has fallen while CKN reaches the precharge gate first. In the read after a write
+the pulse lifted the written-low bitline to 0.48 V before the lead. It costs a little precharge
+energy at the end of every access burst and does not disturb the reads of the bench.
+
+## The CI run of b2d100a
+
+A whole `.ci/run` from a clean clone with an empty HOME: exit 0, both configurations SIGNOFF PASS,
+5286 s (88.1 min) wall time. For its first hour a second run of the macro's configuration shared
+the machine at the lowest priority (about 2% of a core for each of its ten jobs) and was then
+stopped. No run stopped in ngspice. The macro, wakeup, powerup, powerup_repeat and read runs gave
+the figures of the CI run of 3007e97 (the wakeup bench now also writes its waveforms for the
+datasheet, which left its figures unchanged). The model gave 3.580 and 3.308% at typ against
+3.711% from the transistors, the sequencer bench 0 failures in 11090 checks and no unknown output,
+and the flow 1.720 ns of setup and 0.125 ns of hold slack with no route violation. The three
+planted faults of the configuration were caught (write data swapped by write_2ns, the long
+pull-down by read_snm, the kept off-done flag by sequencer_bench). The run took 10.8 minutes more
+than that of 3007e97. Its spec group took 4975 s and its faults group 252 s, and powerup_repeat,
+which starts last, took 13.5 and 13.8 minutes against 10.6 before.
