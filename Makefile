@@ -171,22 +171,33 @@ gates: build $(OUTSIDE) build/sim/harness_gates
 	signoff sim $(GATES)/config.toml gates --corner typ --samples 2 -j 2 --out $(GATES)/run
 	for sample in 1 2; do $(PYTHON) scripts/show_response.py $(GATES)/run/spec/gates/typ_sample_$$sample 1.2 || exit 1; done
 
-# the cell trade: the chosen cell and four neighbours, each through the rows of the snm, write, leak
-# and model benches at their own corners, on the schematic array; the table goes to
-# build/trade/table.md. A variant that misses a row still goes into the table, so signoff's exit is
+# the cell trade: the chosen cell, its neighbours, the kit's SRAM cell's sizes and cells between them,
+# each through the rows of the snm, write, leak and model benches at their own corners, on the
+# schematic array; the candidates of TRADE_POWERUP also run the powerup bench on four draws at typ
+# and fs, at (85 C, 1.08 V) and (-40 C, 1.32 V). The tables go to build/trade/table.md. A variant that misses a row still goes into the table, so signoff's exit is
 # not taken; the table fails on a run that left a row short of its samples
 TRADE := build/trade
-TRADE_VARIANTS := chosen scaled_up scaled_down wide_pull_down pull_up_018
+comma := ,
+space := $(subst ,, )
+TRADE_VARIANTS := chosen scaled_up scaled_down wide_pull_down pull_up_018 short_pull_up kit_widths kit_cell
+TRADE_POWERUP := chosen short_pull_up pull_up_018 kit_widths kit_cell
 TRADE_JOBS ?= 4
 
 trade: build
-	$(PYTHON) scripts/trade_cells.py $(TRADE)
+	$(PYTHON) -m scripts.trade_cells $(TRADE)
 	for variant in $(TRADE_VARIANTS); do \
 		signoff sim $(TRADE)/$$variant/config.toml snm write leak --schematic -j $(TRADE_JOBS) \
 			--out $(TRADE)/$$variant/memory; \
 		signoff sim $(TRADE)/$$variant/config.toml model -j $(TRADE_JOBS) --out $(TRADE)/$$variant/model; \
 	done
-	$(PYTHON) -m measure.trade $(TRADE) > $(TRADE)/table.md
+	for variant in $(TRADE_POWERUP); do \
+		signoff sim $(TRADE)/$$variant/config.toml powerup --schematic --corner typ,fs --samples 4 \
+			--at temp=85 --at vdd=1.08 -j $(TRADE_JOBS) --out $(TRADE)/$$variant/hot; \
+		signoff sim $(TRADE)/$$variant/config.toml powerup --schematic --corner typ,fs --samples 4 \
+			--at temp=-40 --at vdd=1.32 -j $(TRADE_JOBS) --out $(TRADE)/$$variant/cold; \
+	done
+	$(PYTHON) -m measure.trade $(TRADE) --variants $(subst $(space),$(comma),$(TRADE_VARIANTS)) \
+		--powerup $(subst $(space),$(comma),$(TRADE_POWERUP)) > $(TRADE)/table.md
 	cat $(TRADE)/table.md
 
 clean:

@@ -94,7 +94,7 @@ let row = 0
 while row lt 16
   let col = 0
   while col lt 16
-    save v(xarr.xbit_{$&row}_{$&col}.q) v(xarr.xbit_{$&row}_{$&col}.qb)
+    save v(xarr.xbit_{$&row}_{$&col}_q) v(xarr.xbit_{$&row}_{$&col}_qb)
     let col = col + 1
   end
   let row = row + 1
@@ -109,14 +109,14 @@ let level98 = 0.98*supply
 let level90 = 0.9*supply
 
 * smallest split and highest node over the array
-let split_min = abs(v(xarr.xbit_0_0.q) - v(xarr.xbit_0_0.qb))
+let split_min = abs(v(xarr.xbit_0_0_q) - v(xarr.xbit_0_0_qb))
 let node_max = v(vdda)
 let row = 0
 while row lt 16
   let col = 0
   while col lt 16
-    let q = v(xarr.xbit_{$&row}_{$&col}.q)
-    let qb = v(xarr.xbit_{$&row}_{$&col}.qb)
+    let q = v(xarr.xbit_{$&row}_{$&col}_q)
+    let qb = v(xarr.xbit_{$&row}_{$&col}_qb)
     let split = abs(q - qb)
     let split_min = (split lt split_min)*split + (split ge split_min)*split_min
     let node_max = (q gt node_max)*q + (q le node_max)*node_max

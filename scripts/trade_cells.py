@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
 """Bitcell variants for the trade table, each with a configuration that simulates it.
 
-Each variant is the project's bitcell with its three device pairs resized; every other cell is
-the project's own. The configurations are copies of signoff/gibkeysram.toml whose library reads
-the variant's folder, and are meant for `signoff sim --schematic`, so that the array is the
-schematic one built from the variant.
+Each variant is the project's bitcell with its three device pairs resized, and the array typed out
+from it; every other cell is the project's own. The configurations are copies of
+signoff/gibkeysram.toml whose library reads the variant's folder, and are meant for
+`signoff sim --schematic`, so that the array is the schematic one built from the variant.
 """
 import re
 import sys
 from pathlib import Path
+
+from scripts.gen_array import netlist as array_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "gibkeysram_bitcell"
@@ -33,6 +35,10 @@ VARIANTS = {
     "scaled_down": scaled(0.8),
     "wide_pull_down": {**CHOSEN, "pull_down": (0.44, 0.13)},
     "pull_up_018": {**CHOSEN, "pull_up": (0.15, 0.18)},
+    "short_pull_up": {**CHOSEN, "pull_up": (0.15, 0.13)},
+    "kit_widths": {**CHOSEN, "pull_down": (0.30, 0.13), "access": (0.30, 0.13)},
+    # the sizes of the kit's own SRAM bit cell (sg13g2_sram, 1P BITKIT cell)
+    "kit_cell": {"pull_up": (0.15, 0.13), "pull_down": (0.30, 0.13), "access": (0.30, 0.13)},
 }
 
 # device name prefixes of each pair in the bitcell
@@ -70,6 +76,9 @@ def write_variant(name, out):
         target = folder / source.name
         if source.stem == CELL:
             target.write_text(variant_netlist(source.read_text(), VARIANTS[name]))
+        elif source.stem == "gibkeysram_array":
+            target.write_text(array_netlist(variant_netlist(
+                (ROOT / "cells" / f"{CELL}.spice").read_text(), VARIANTS[name])))
         else:
             target.write_text(source.read_text())
     config = (ROOT / "signoff/gibkeysram.toml").read_text()

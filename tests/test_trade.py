@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from measure.trade import model_figures, table, worst_rows
+from measure.trade import flip_summary, model_figures, powerup_flips, powerup_table, table, worst_rows
 from scripts.trade_cells import CHOSEN, VARIANTS, area_um2, variant_netlist
 
 CASES = Path(__file__).parent / "cases"
@@ -73,3 +73,64 @@ def test_table_has_a_line_a_variant():
     lines = table([row]).splitlines()
     assert len(lines) == 3
     assert lines[2].startswith("| chosen | 0.15/0.35 | 0.22/0.13 | 0.15/0.13 | 0.200 | 67.3 | 0.471 | 276.4 |")
+
+
+POWERUP_POINTS = ((85.0, 1.08), (-40.0, 1.32))
+
+
+def powerup_cases(name, points=POWERUP_POINTS, draws=2, folders=("hot", "cold")):
+    return powerup_flips([CASES / name / folder for folder in folders], ("typ",), points, draws)
+
+
+def test_powerup_flips_by_point():
+    summary, worst_key = flip_summary(powerup_cases("trade_powerup"))
+    assert summary[("typ", 85.0, 1.08)] == pytest.approx((4.0, 6.0))
+    assert summary[("typ", -40.0, 1.32)] == pytest.approx((2.0, 3.0))
+    assert worst_key == ("typ", 85.0, 1.08)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_point_in_either_order(order):
+    runs = {("typ", 85.0, 1.08): [{"flip_pct": 2.0}, {"flip_pct": 3.0}],
+            ("fs", -40.0, 1.32): [{"flip_pct": 1.0}, {"flip_pct": 7.5}]}
+    ordered = dict(list(runs.items())[::order])
+    summary, worst_key = flip_summary(ordered)
+    assert worst_key == ("fs", -40.0, 1.32)
+    assert summary[worst_key] == pytest.approx((4.25, 7.5))
+
+
+def test_powerup_table_line():
+    lines = powerup_table([("chosen", powerup_cases("trade_powerup"))], ("typ",), POWERUP_POINTS).splitlines()
+    assert lines[0] == "| variant | typ, 85 C, 1.08 V | typ, -40 C, 1.32 V | worst of every run | ones, range (%) |"
+    assert lines[2] == "| chosen | 4.00 (6.00) | 2.00 (3.00) | 6.00 | 47.0 to 52.5 |"
+
+
+def test_powerup_count_of_draws_is_checked():
+    with pytest.raises(ValueError, match="2 runs at typ 85 C 1.08 V, expected 4"):
+        powerup_cases("trade_powerup", draws=4)
+
+
+def test_powerup_run_at_another_point_fails():
+    with pytest.raises(ValueError, match="not asked for"):
+        powerup_cases("trade_powerup", points=((85.0, 1.08),))
+
+
+def test_powerup_run_without_flips_fails():
+    with pytest.raises(ValueError, match="no flip_pct"):
+        powerup_cases("trade_powerup_no_flips", points=((85.0, 1.08),), folders=("hot",))
+
+
+def test_powerup_garbled_figure_fails():
+    with pytest.raises(ValueError, match="not a number"):
+        powerup_cases("trade_powerup_garbled", points=((85.0, 1.08),), folders=("hot",))
+
+
+def test_powerup_missing_folder_fails():
+    with pytest.raises(FileNotFoundError):
+        powerup_cases("trade_powerup_absent")
+
+
+def test_unknown_variant_fails():
+    from measure.trade import main
+    with pytest.raises(ValueError, match="unknown variants: nocell"):
+        main(["trade", str(CASES), "--variants", "chosen,nocell"])
