@@ -174,8 +174,9 @@ gates: build $(OUTSIDE) build/sim/harness_gates
 # the cell trade: the chosen cell, its neighbours, the kit's SRAM cell's sizes and cells between them,
 # each through the rows of the snm, write, leak and model benches at their own corners, on the
 # schematic array; the candidates of TRADE_POWERUP also run the powerup bench on four draws at typ
-# and fs, at (85 C, 1.08 V) and (-40 C, 1.32 V). The tables go to build/trade/table.md. A variant that misses a row still goes into the table, so signoff's exit is
-# not taken; the table fails on a run that left a row short of its samples
+# and fs, at (85 C, 1.08 V) and (-40 C, 1.32 V). The tables go to build/trade/table.md. A variant
+# that misses a row still goes into the table, so signoff's exit is not taken; the table fails on a
+# run that left a row short of its samples
 TRADE := build/trade
 comma := ,
 space := $(subst ,, )

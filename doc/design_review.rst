@@ -329,5 +329,11 @@ not built yet, the row says so, and the part stands on the pending list (signoff
      - The race benches' save, split and initial-condition lines spell the extracted node names,
        so the powerup bench records nothing on the schematic array.
      - minor
-     - Generate the names for the netlist that the run uses.
-     - Not built yet (pending schematic_names).
+     - The schematic array is typed out flat from the bitcell's devices (scripts/gen_array.py),
+       so each cell's storage nodes carry the names that the extraction gives them, and one set
+       of generated save, split and initial-condition lines serves both netlists.
+     - ``signoff sim signoff/gibkeysram.toml powerup --schematic --corner typ --samples 2 --at
+       temp=85 --at vdd=1.08``: both runs complete with every cell resolved (5.859 and 6.250%
+       flips). The leak bench, whose stored pattern uses the same lines, gave 3.50 to 3.53 nA on
+       the extraction and 3.70 to 3.76 nA on the schematic at typ. tests/test_gen_array.py
+       checks the typed-out names and a garbled bitcell.

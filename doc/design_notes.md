@@ -826,3 +826,15 @@ planted faults of the configuration were caught (write data swapped by write_2ns
 pull-down by read_snm, the kept off-done flag by sequencer_bench). The run took 10.8 minutes more
 than that of 3007e97. Its spec group took 4975 s and its faults group 252 s, and powerup_repeat,
 which starts last, took 13.5 and 13.8 minutes against 10.6 before.
+
+## The race benches on the schematic array
+
+The powerup bench recorded nothing on the schematic array, because its save, split and
+initial-condition lines spelt the extracted array's flat node names (`xbit_R_C_q`), and the
+schematic array reached the same nodes as `xbit_R_C.q` inside each bitcell instance. A trade of
+cells on the schematic could not run. The schematic array is now typed out flat from the
+bitcell's six devices by `scripts/gen_array.py`, which names each cell's storage nodes as the
+extraction does, so the generated lines serve both netlists. The bitcell file stays the one
+source of the sizes: a stale array fails `make check-generated`, and each variant of
+`make trade` gets its own array. The powerup bench at typ (85 C, 1.08 V, two seeds) then ran on
+the schematic with every cell resolved.
