@@ -5,7 +5,7 @@ include Makefile.cosim
 
 CONFIGS := signoff/gibkeysram_array.toml signoff/gibkeysram.toml
 
-.PHONY: all build layout lumped rules plots datasheet-plots check-generated unit test demo convergence timing header retention guards crossings robustness seqbench seqflow gates trade ce_lead clean
+.PHONY: all build layout lumped rules plots datasheet-plots check-generated unit test demo convergence timing header retention guards crossings robustness seqbench seqflow gates trade ce_lead edge_bias clean
 
 all: build
 
@@ -38,7 +38,7 @@ datasheet-plots:
 	$(PYTHON) scripts/plot_datasheet.py --wakeup $(RUNS)/spec/wakeup/typ_sample_1 --read $(RUNS)/spec/read/typ \
 		--powerup $(RUNS)/spec/powerup --run "$(RUN_NAME)" doc
 
-# the project's own measurement of LU.b and the wide-line spacing rules on the drawn array
+# the project's own measurement of LU.a, LU.b and the wide-line spacing rules on the drawn array
 rules: layout
 	$(PYTHON) -m measure.layout_rules --check build/layout/gibkeysram_array.gds
 
@@ -139,6 +139,16 @@ CE_LEADS := 0.25n,0.3n,0.35n,0.4n,0.45n,0.5n,0.75n,1n,1.5n,2n,3n,5n,9n
 ce_lead: build $(OUTSIDE)
 	signoff sim $(OUTSIDE) ce_lead --corner slow,sf --at case=0,1 --at lead=$(CE_LEADS) -j 4 --out build/ce_lead
 	$(PYTHON) -m measure.ce_lead build/ce_lead/spec/ce_lead
+
+# the power-up bias of the edge cells against an inner cell, on Magic's netlist of the array (the
+# lumped netlist moves the couplings that make an edge cell lopsided), at typical and at 85 C, 1.08 V
+EDGE_BIAS := build/edge_bias
+
+edge_bias: layout
+	mkdir -p $(EDGE_BIAS)
+	printf '\n[[bench]]\nname = "edge_bias"\ncommand = "python3 -m measure.edge_bias"\ncell = "gibkeysram_array"\nminutes = 120\n\n[[corner]]\nname = "typ_85c_1v08"\nprocess = "tt"\nvdd = 1.08\ntemp = 85\n' \
+		| cat signoff/gibkeysram_array.toml - > $(EDGE_BIAS)/config.toml
+	signoff sim $(EDGE_BIAS)/config.toml edge_bias --corner typ,typ_85c_1v08 -j 2 --out $(EDGE_BIAS)/run
 
 # the sequencer's self-checking bench in Icarus, on the RTL
 seqbench:

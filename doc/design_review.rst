@@ -282,8 +282,14 @@ not built yet, the row says so, and the part stands on the pending list (signoff
    * - W5
      - No fill exclusion is drawn, so chip fill can land on the cells off their pitch.
      - moderate
-     - The kit's no-fill layers over the array.
-     - Not built yet (pending nofill).
+     - NoMetFiller (every metal) and the no-fill layers of Metal4 to TopMetal2 over the whole
+       outline. The no-fill layers of Activ, GatPoly and Metal1 to Metal3 are left out: the kit's
+       Magic set-up reads them as obstructions, and with them the extracted bitline fell from
+       15.53 to 0.22 fF.
+     - ``signoff run signoff/gibkeysram_array.toml --only drc,lvs``: DRC clean, LVS match, and the
+       extraction unchanged. The kit's fill script on a test chip around the macro put no fill of
+       any layer on it with these layers, where without them Metal1, Metal3 to Metal5 and both top
+       metals landed. The layout plot draws the outline.
    * - W6
      - The write bench's bitline (7.2 fF) and the replica bitline (10 fF) keep their estimates,
        where the extracted bitline is 15.5 fF.
@@ -293,8 +299,12 @@ not built yet, the row says so, and the part stands on the pending list (signoff
    * - W7
      - LU.a is not measured by the project's rule script, and LU.b has 0.29 um left.
      - minor
-     - The rule script also measures LU.a.
-     - Not built yet (pending rule_lu_a).
+     - The rule script also measures LU.a (P+ active in NWell to a contacted NWell tie, kit rule
+       20 um), and prints a fail line when it is broken.
+     - ``make rules``: LU.a 19.710 um, as LU.b. tests/test_layout_rules.py holds hand-made
+       layouts with known reaches, a well without a tie and the worse of two wells in either
+       order; with the tie row dropped (tests/faults/tie_row_dropped.patch) LU.a reads 39.210 um
+       and fails.
    * - W8
      - The sleep current (PWR_EN low) is given nowhere, although the radio spends most of its
        time there.

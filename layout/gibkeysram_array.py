@@ -26,6 +26,10 @@ METAL3_TEXT = (30, 25)
 PSD = (14, 0)
 NWELL = (31, 0)
 
+# fill exclusion of every metal, and of the metals that the macro leaves empty on their own layers
+NOMETFILLER = (160, 0)
+NOFILL = [(50, 23), (67, 23), (126, 23), (134, 23)]
+
 # all sizes in nm; the cell spans x 0..WIDTH and y -HALF..HALF and is point-symmetric about
 # (WIDTH / 2, 0), so both storage nodes get congruent diffusion, poly and metal
 WIDTH = 2450
@@ -268,6 +272,15 @@ def draw(layout):
             insert(top, layout, METAL2, box(x + left, high, x + left + 200, high + 2600))
             tag = box(x + left, high + 2300, x + left + 200, high + 2600)
             label(top, layout, METAL2_PIN, METAL2_TEXT, tag, name)
+
+    # chip fill is kept off the whole macro, because fill between the cells would sit off their pitch
+    # and add coupling that the extracted array does not have. The nofill layers of Activ, GatPoly and
+    # Metal1 to Metal3 are left out, because Magic reads them as obstructions that take the place of
+    # empty space and drop most of the extracted coupling. Activ and GatPoly fill keeps clear of the
+    # cells by its spacing to NWell and GatPoly (AFil.c, AFil.d, GFil.d, GFil.e).
+    outline = top.bbox()
+    for layer in (NOMETFILLER, *NOFILL):
+        insert(top, layout, layer, outline)
     return top
 
 

@@ -1,4 +1,4 @@
-"""Latch-up tie reach (LU.b) and wide-line spacing of an IHP SG13G2 layout, apart from the kit's DRC deck."""
+"""Latch-up tie reach (LU.a, LU.b) and wide-line spacing of an IHP SG13G2 layout, apart from the kit's deck."""
 import argparse
 import bisect
 import math
@@ -21,7 +21,8 @@ LAYERS = {
     "TopMetal2": (134, 0),
 }
 
-# LU.b: farthest N+ active in PWell from a contacted substrate tie, um
+# LU.a and LU.b: farthest P+ active in NWell from a contacted well tie, and N+ active in PWell from a
+# contacted substrate tie, um
 TIE_REACH_UM = 20.0
 
 # wide-line spacing: rule, layer, wider than (um), parallel run above (um), space (um)
@@ -209,23 +210,10 @@ def bounds(boxes, shapes, edges, tile):
     return lower, upper
 
 
-def tie_reach(layout, top, notes):
-    dbu = layout.dbu
-    activ = region(layout, top, "Activ")
-    psd = region(layout, top, "pSD")
-    nwell = region(layout, top, "NWell")
-    cont = region(layout, top, "Cont")
-
-    n_active = activ - psd - nwell
-    if n_active.is_empty():
-        notes.append("LU.b: no N+ active outside NWell, reach 0")
-        return 0.0, 0
-
-    # a tie counts only with a contact on it; butted contacts that straddle pSD still count
-    ties = ((activ & psd) - nwell).overlapping(cont)
-    boxes, shapes = pieces(n_active, PIECE_UM / dbu)
+def farthest(area, ties, dbu):
+    """Largest distance from any point of area to the ties, and the number of area pieces beyond the limit."""
+    boxes, shapes = pieces(area, PIECE_UM / dbu)
     if ties.is_empty():
-        notes.append("LU.b: N+ active in PWell but no contacted substrate tie")
         return FAR_UM, len(boxes)
 
     edges = [[edge.p1.x, edge.p1.y, edge.p2.x, edge.p2.y] for edge in ties.edges().each()]
@@ -257,6 +245,55 @@ def tie_reach(layout, top, notes):
     reach = np.zeros(owner.max() + 1)
     np.maximum.at(reach, owner, lower)
     return float(reach.max() * dbu), int(np.count_nonzero(reach > limit))
+
+
+def substrate_tie_reach(layout, top, notes):
+    activ = region(layout, top, "Activ")
+    psd = region(layout, top, "pSD")
+    nwell = region(layout, top, "NWell")
+    cont = region(layout, top, "Cont")
+
+    n_active = activ - psd - nwell
+    if n_active.is_empty():
+        notes.append("LU.b: no N+ active outside NWell, reach 0")
+        return 0.0, 0
+
+    # a tie counts only with a contact on it; butted contacts that straddle pSD still count
+    ties = ((activ & psd) - nwell).overlapping(cont)
+    if ties.is_empty():
+        notes.append("LU.b: N+ active in PWell but no contacted substrate tie")
+    return farthest(n_active, ties, layout.dbu)
+
+
+def well_tie_reach(layout, top, notes):
+    activ = region(layout, top, "Activ")
+    psd = region(layout, top, "pSD")
+    nwell = region(layout, top, "NWell")
+    cont = region(layout, top, "Cont")
+
+    p_active = activ & psd & nwell
+    if p_active.is_empty():
+        notes.append("LU.a: no P+ active in NWell, reach 0")
+        return 0.0, 0
+
+    # a well tie holds only its own well, so each well is judged against the ties inside it
+    ties = ((activ & nwell) - psd).overlapping(cont)
+    worst = 0.0
+    far_pieces = 0
+    for well in nwell.each():
+        inside = kdb.Region(well)
+        area = p_active & inside
+        if area.is_empty():
+            continue
+        own = ties & inside
+        if own.is_empty():
+            corner = well.bbox().p1
+            notes.append(f"LU.a: P+ active in the NWell at ({corner.x * layout.dbu:g}, "
+                         f"{corner.y * layout.dbu:g}) but no contacted well tie in it")
+        reach, count = farthest(area, own, layout.dbu)
+        worst = max(worst, reach)
+        far_pieces += count
+    return worst, far_pieces
 
 
 def line(edge):
@@ -342,11 +379,14 @@ def wide_spacing(layout, top, notes):
 def measure(path, cell_name=None):
     layout, top = load(path, cell_name)
     notes = []
-    reach, far_pieces = tie_reach(layout, top, notes)
+    well_reach, far_from_well = well_tie_reach(layout, top, notes)
+    substrate_reach, far_from_substrate = substrate_tie_reach(layout, top, notes)
     space, close_pairs = wide_spacing(layout, top, notes)
     return {
-        "lub_reach_um": reach,
-        "lub_violations": far_pieces,
+        "lua_reach_um": well_reach,
+        "lua_violations": far_from_well,
+        "lub_reach_um": substrate_reach,
+        "lub_violations": far_from_substrate,
         "wide_space_um": space,
         "wide_space_violations": close_pairs,
         "notes": notes,
@@ -365,6 +405,8 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
 
+    print(f"lua_reach_um = {figures['lua_reach_um']:.3f}")
+    print(f"lua_violations = {figures['lua_violations']}")
     print(f"lub_reach_um = {figures['lub_reach_um']:.3f}")
     print(f"lub_violations = {figures['lub_violations']}")
     print(f"wide_space_um = {figures['wide_space_um']:.3f}")
@@ -373,6 +415,8 @@ def main(argv=None):
         print(f"note: {note}", file=sys.stderr)
 
     broken = []
+    if figures["lua_violations"]:
+        broken.append(f"LU.a: P+ active up to {figures['lua_reach_um']:.3f} um from a well tie")
     if figures["lub_violations"]:
         broken.append(f"LU.b: N+ active up to {figures['lub_reach_um']:.3f} um from a substrate tie")
     if figures["wide_space_violations"]:

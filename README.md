@@ -123,6 +123,7 @@ lines. Bitlines leave at the top on Metal2, and wordlines at the left on Metal1.
 | bitcell | 2.45 x 2.15 um, 5.27 um2 | layout script |
 | array with dummies, ties and buses | 44.8 x 43.5 um, 1967.9 um2 drawn | layout, signoff `gibkeysram_array.area_um2` |
 | DRC (kit's main and maximal decks) and LVS | clean, match | `signoff run signoff/gibkeysram_array.toml` |
+| LU.a, P+ active in NWell to an NWell tie, own measurement | 19.710 um (at most 20) | `make rules` |
 | LU.b, N+ active to a substrate tie, own measurement | 19.710 um (at most 20) | `make rules` |
 | space beside wide lines, own measurement | 0 violations, smallest 0.400 um (the Metal3 buses) | `make rules` |
 | bitline wire load | 15.5 fF (estimate before layout 7.2 fF) | extracted netlist |
@@ -181,7 +182,7 @@ project's own keys, so the macro is not released.
                       # check against the cell nodes (about 12 minutes)
     make test         # CI's test: the project's own tests and rule measurement, then signoff run
                       # -j 10 on signoff/gibkeysram_array.toml and on signoff/gibkeysram.toml
-    make rules        # the project's own measurement of LU.b and the wide-line spacing on the array
+    make rules        # the project's own measurement of LU.a, LU.b and the wide-line spacing on the array
     make plots        # the layout plots under doc/
     make header       # the header's own bench at every corner
     make retention    # the header and array held for 1 ms at fast and fs

@@ -333,13 +333,18 @@ tie at every VDDA line.
 | bitcell | 2.45 x 2.15 um, 5.27 um2 | layout script |
 | array with dummies, ties and buses | 44.8 x 43.5 um, 1967.9 um2 drawn | layout, signoff `gibkeysram_array.area_um2` |
 | DRC (kit's main and maximal decks) and LVS | clean, match | `signoff run --release signoff/gibkeysram_array.toml` |
+| LU.a, P+ active in NWell to an NWell tie, own measurement | 19.710 um (at most 20) | `make rules` |
 | LU.b, N+ active to a substrate tie, own measurement | 19.710 um (at most 20) | `make rules` |
 | space beside wide lines, own measurement | 0 violations, smallest 0.400 um | `make rules` |
 | bitline wire load | 15.5 fF | extracted netlist |
 | wordline wire load | 4.95 fF | extracted netlist |
 | storage-node wire load, q against qb | 0.668 fF, equal within 0.0051 fF in every cell | extracted netlist |
 
-The dummy ring's nodes are tied to the rails, so an edge cell sees a fixed node on one side, and
-no fill-exclusion layer is drawn yet. Both are open items of the design review (W1, W5).
+Chip fill is kept off the macro by NoMetFiller (every metal) and by the no-fill layers of Metal4
+to TopMetal2 over its outline. The no-fill layers of Activ, GatPoly and Metal1 to Metal3 are not
+drawn, because the kit's Magic set-up reads them as obstructions and drops most of the extracted
+coupling (the bitline read 0.22 fF with them). The kit's fill script, run on a test chip around the
+macro, put no Activ, GatPoly or metal fill on it with the layers drawn. The dummy ring's nodes are
+tied to the rails, so an edge cell sees a fixed node on one side (design review, W1).
 
 ![array](layout_array.png) ![four cells](layout_bitcell.png)
