@@ -838,3 +838,16 @@ extraction does, so the generated lines serve both netlists. The bitcell file st
 source of the sizes: a stale array fails `make check-generated`, and each variant of
 `make trade` gets its own array. The powerup bench at typ (85 C, 1.08 V, two seeds) then ran on
 the schematic with every cell resolved.
+
+## Fill exclusion and Magic's extraction
+
+Drawing the kit's no-fill layers of every layer over the array dropped most of Magic's extracted
+capacitance (bitline 15.53 to 0.22 fF, wordline 4.96 to 0.63 fF, storage node 0.675 to 0.053 fF),
+because the kit's Magic set-up reads each `nofill` layer as an obstruction that takes the place of
+the empty space beside the wires, and a full `Activ.nofill` also cut the gates from their wordlines
+in LVS. The array now carries NoMetFiller, which excludes every metal fill and which Magic reads as
+a comment layer, and the no-fill layers of Metal4 to TopMetal2, which the macro leaves empty. The
+extraction is the same file as before. The kit's fill script, run on a test chip around the macro,
+put no fill of any layer on it; Activ and GatPoly fill keeps clear by its own spacing to NWell and
+GatPoly. A chip that routes over the macro on Metal4 and up and extracts with Magic would meet the
+same obstruction.
