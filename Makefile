@@ -5,7 +5,7 @@ include Makefile.cosim
 
 CONFIGS := signoff/gibkeysram_array.toml signoff/gibkeysram.toml
 
-.PHONY: all build layout lumped rules plots datasheet-plots check-generated unit test demo convergence timing header retention guards crossings robustness seqbench seqflow gates trade ce_lead edge_bias clean
+.PHONY: all build layout lumped rules plots datasheet-plots check-generated unit test demo convergence timing header retention guards crossings robustness seqbench seqflow gates trade ce_lead edge_bias sleep clean
 
 all: build
 
@@ -108,6 +108,10 @@ retention: build $(OUTSIDE)
 		grep -qx "hold_faults = 0" $$log && grep -qx "rdy_edges = 1" $$log \
 			|| { echo "retention at $$corner: hold faults, a second RDY edge or no figure"; exit 1; }; \
 	done
+
+# the macro's current from its supply pin with PWR_EN low after a clear, at typ and fast
+sleep: build $(OUTSIDE)
+	signoff sim $(OUTSIDE) sleep --corner typ,fast -j 2 --out build/sleep
 
 # the sampled RDY cleared at once: the clock stopped across a sleep with CE high, and PWR_EN
 # falling in a write cycle, each judged by measure/guard.py

@@ -309,8 +309,11 @@ not built yet, the row says so, and the part stands on the pending list (signoff
      - The sleep current (PWR_EN low) is given nowhere, although the radio spends most of its
        time there.
      - minor
-     - A bench prints the macro's VDD current with PWR_EN low after a clear, at typ and fast.
-     - Not built yet (pending sleep_current).
+     - benches/sleep.sp powers the macro up through PWR_EN, takes PWR_EN low and prints the
+       current from the macro's supply pin once the clear has discharged VDDA.
+     - ``make sleep`` (nominal models): 19.6 nA at typ and 1383 nA at fast, with VDDA at 0.002
+       and 0.22 mV and the current settled within 2.7% and 0.02% over the last microsecond. The
+       datasheet gives it beside the retention leakage (276.4 nA at fast).
    * - W9
      - The wordline driver's comment counted 16 access gates where a row has 32 plus 4 dummy
        gates.

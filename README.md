@@ -194,8 +194,9 @@ project's own keys, so the macro is not released.
     make seqbench     # the sequencer's self-checking bench in Icarus
     make seqflow      # the sequencer through the kit's stock OpenROAD flow
     make gates        # the flow's gate netlist in the sequencer bench and in the macro's demo run
-    make trade        # the cell trade: the chosen cell and four neighbours
+    make trade        # the cell trade: the chosen cell, its neighbours and the kit cell's sizes
     make ce_lead      # CE's precharge lead before CLK rise at slow and sf
+    make sleep        # the macro's current with PWR_EN low after a clear, at typ and fast
     make datasheet-plots  # the datasheet's plots under doc/, from a finished CI run
 
 The targets after `make test` run outside CI, from build/outside.toml, the configuration with

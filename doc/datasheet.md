@@ -171,11 +171,16 @@ the same 274.0 and 276.4 nA at fast.
 | retention leakage of the array (nA) | PWR_EN high, CE low, checkerboard stored, worse of seeds 1 and 2 | 3.52 | 0.186 | 276.4 | - | - | 300 at fast |
 | read SNM (mV) | worst of 40 samples, 1.08 V | 132.0 | 187.0 | 67.3 | 180.0 | 79.1 | at least 40 |
 | write time (ns) | worst of 40 samples, 1.08 V, -40 C, 2 ns wordline | - | 0.471 | - | - | - | complete in 2 |
-| sleep current (nA) | PWR_EN low after a clear | not measured | - | not measured | - | - | - |
+| sleep current (nA) | PWR_EN low after a clear, clock low, nominal models (`make sleep`) | 19.6 | - | 1383 | - | - | - |
 
 The write completes with 1.53 ns of margin inside the 2 ns wordline pulse in the worst of 40
 samples. Retention leakage is taken from the end of a transient with the bitlines floating as an
-idle macro leaves them. The sleep current with PWR_EN low is not measured yet.
+idle macro leaves them. The sleep current is the macro's current from its supply pin 2.5 to 3 us
+into benches/sleep.sp, after a power-up and PWR_EN low from 0.8 us, with VDDA discharged to
+0.002 mV (typ) and 0.22 mV (fast); the 2 to 2.5 us window agrees within 2.7% and 0.02%. At fast
+it is five times the array's retention leakage, so a radio that sleeps hot pays more for the
+macro asleep than awake and idle. It comes from the header's switch, off into a discharged VDDA,
+and the periphery; the two parts were not measured apart.
 
 ## Fingerprint
 

@@ -851,3 +851,11 @@ extraction is the same file as before. The kit's fill script, run on a test chip
 put no fill of any layer on it; Activ and GatPoly fill keeps clear by its own spacing to NWell and
 GatPoly. A chip that routes over the macro on Metal4 and up and extracts with Magic would meet the
 same obstruction.
+
+## Sleep current bench
+
+The first sleep bench stopped the bench clock through a kit AND gate after PWR_EN fell, and both
+runs ended with "timestep too small" on the gate's nodes (typ at 124 ns, fast at 56 ns), with the
+default charge tolerance and a 1 ns step cap. The clock is not needed: the header sets RDY by
+itself, and a sleeping macro sees no clock. With the clock held low, the powerup bench's charge
+tolerance (1e-16) and its 0.25 ns step cap, both runs complete.
