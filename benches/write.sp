@@ -9,7 +9,7 @@ gibkeysram write time, one column
 
 vdd vdd 0 {vdd}
 
-* column 0 and the load of the other columns' wire
+* column 0
 xc0 bl0 blb0 wl0 vdd 0 gibkeysram_bitcell
 xc1 bl0 blb0 wl1 vdd 0 gibkeysram_bitcell
 xc2 bl0 blb0 wl2 vdd 0 gibkeysram_bitcell
@@ -26,8 +26,9 @@ xc12 bl0 blb0 wl12 vdd 0 gibkeysram_bitcell
 xc13 bl0 blb0 wl13 vdd 0 gibkeysram_bitcell
 xc14 bl0 blb0 wl14 vdd 0 gibkeysram_bitcell
 xc15 bl0 blb0 wl15 vdd 0 gibkeysram_bitcell
-cbl bl0 0 7.2f
-cblb blb0 0 7.2f
+* bitline wire of the drawn array, as Magic extracts it
+cbl bl0 0 15.5f
+cblb blb0 0 15.5f
 
 * wordline drivers and the column's precharge and write driver
 xdec ra0 ra1 ra2 ra3 wlen clr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 gibkeysram_decoder
@@ -62,63 +63,10 @@ xbwd wd0 swd vdd 0 sg13g2_buf_2
 .option method=gear
 
 .control
-save v(vdd) v(wl0) v(xc0.q) v(xc0.qb) v(wl1) v(xc1.q) v(xc1.qb) v(wl2) v(xc2.q) v(xc2.qb) v(wl3) v(xc3.q) v(xc3.qb) v(wl4) v(xc4.q) v(xc4.qb) v(wl5) v(xc5.q) v(xc5.qb) v(wl6) v(xc6.q) v(xc6.qb) v(wl7) v(xc7.q) v(xc7.qb) v(wl8) v(xc8.q) v(xc8.qb) v(wl9) v(xc9.q) v(xc9.qb) v(wl10) v(xc10.q) v(xc10.qb) v(wl11) v(xc11.q) v(xc11.qb) v(wl12) v(xc12.q) v(xc12.qb) v(wl13) v(xc13.q) v(xc13.qb) v(wl14) v(xc14.q) v(xc14.qb) v(wl15) v(xc15.q) v(xc15.qb)
+save v(wl0) v(xc0.q) v(xc0.qb) v(wl1) v(xc1.q) v(xc1.qb) v(wl2) v(xc2.q) v(xc2.qb) v(wl3) v(xc3.q) v(xc3.qb) v(wl4) v(xc4.q) v(xc4.qb) v(wl5) v(xc5.q) v(xc5.qb) v(wl6) v(xc6.q) v(xc6.qb) v(wl7) v(xc7.q) v(xc7.qb) v(wl8) v(xc8.q) v(xc8.qb) v(wl9) v(xc9.q) v(xc9.qb) v(wl10) v(xc10.q) v(xc10.qb) v(wl11) v(xc11.q) v(xc11.qb) v(wl12) v(xc12.q) v(xc12.qb) v(wl13) v(xc13.q) v(xc13.qb) v(wl14) v(xc14.q) v(xc14.qb) v(wl15) v(xc15.q) v(xc15.qb)
 tran 100p 70n uic
-let supply = v(vdd)[0]
-let half = 0.5 * supply
-let high = 0.9 * supply
-let low = 0.1 * supply
-let worst = 0
-let slowest_row = -1
-let qb_end = 0
-let points = length(time)
-let index = vector(points)
-let r = 0
-while r lt 16
-  set cell = xc$&r
 
-  * first wordline rise, interpolated; the wordlines start high under uic
-  let up = v(wl$&r) gt half
-  let rising = up[1,points-1] gt up[0,points-2]
-  let i = vecmin(index[0,points-2] + points * (1 - rising)) + 1
-  let t_wl = 1
-  if i gt 0 and i lt points
-    let t_wl = time[i-1] + (half - v(wl$&r)[i-1]) * (time[i] - time[i-1]) / (v(wl$&r)[i] - v(wl$&r)[i-1])
-  end
-
-  * q rises to 90% and qb falls to 10% after it; a cell that never flips reads as 10 ns
-  let done = 10e-9
-  let after = time gt t_wl
-  let i = vecmin(index + points * (1 - (v({$cell}.q) gt high) * after))
-  let j = vecmin(index + points * (1 - (v({$cell}.qb) lt low) * after))
-  if i gt 0 and i lt points and j gt 0 and j lt points
-    let tq = time[i-1] + (high - v({$cell}.q)[i-1]) * (time[i] - time[i-1]) / (v({$cell}.q)[i] - v({$cell}.q)[i-1]) - t_wl
-    let tqb = time[j-1] + (low - v({$cell}.qb)[j-1]) * (time[j] - time[j-1]) / (v({$cell}.qb)[j] - v({$cell}.qb)[j-1]) - t_wl
-    let done = tq
-    if tqb gt tq
-      let done = tqb
-    end
-  end
-  if done gt 10e-9
-    let done = 10e-9
-  end
-
-  * qb where the wordline falls, an analog figure beside the time
-  let down = (v(wl$&r) lt half) * after
-  let k = vecmin(index + points * (1 - down))
-  if k ge points
-    let k = points - 1
-  end
-  if done gt worst
-    let worst = done
-    let slowest_row = r
-    let qb_end = v({$cell}.qb)[k]
-  end
-  let r = r + 1
-end
-let t_write = worst * 1e9
-echo "t_write_ns = $&t_write"
-echo "slowest_row = $&slowest_row"
-echo "qb_end_v = $&qb_end"
+* timed by measure.write, which takes each row's window from start and period
+wrdata write_waves.txt v(wl0) v(xc0.q) v(xc0.qb) v(wl1) v(xc1.q) v(xc1.qb) v(wl2) v(xc2.q) v(xc2.qb) v(wl3) v(xc3.q) v(xc3.qb) v(wl4) v(xc4.q) v(xc4.qb) v(wl5) v(xc5.q) v(xc5.qb) v(wl6) v(xc6.q) v(xc6.qb) v(wl7) v(xc7.q) v(xc7.qb) v(wl8) v(xc8.q) v(xc8.qb) v(wl9) v(xc9.q) v(xc9.qb) v(wl10) v(xc10.q) v(xc10.qb) v(wl11) v(xc11.q) v(xc11.qb) v(wl12) v(xc12.q) v(xc12.qb) v(wl13) v(xc13.q) v(xc13.qb) v(wl14) v(xc14.q) v(xc14.qb) v(wl15) v(xc15.q) v(xc15.qb)
 .endc
 .end

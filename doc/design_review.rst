@@ -291,11 +291,15 @@ not built yet, the row says so, and the part stands on the pending list (signoff
        any layer on it with these layers, where without them Metal1, Metal3 to Metal5 and both top
        metals landed. The layout plot draws the outline.
    * - W6
-     - The write bench's bitline (7.2 fF) and the replica bitline (10 fF) keep their estimates,
+     - The write bench's bitline (7.2 fF) and the replica bitline (10 fF) kept their estimates,
        where the extracted bitline is 15.5 fF.
      - moderate
-     - Both take the extracted load.
-     - Not built yet (pending extracted_loads).
+     - Both take the extracted wire load, 15.5 fF (Magic's netlist: BL0 15.53 fF, of which
+       10.43 to VSS, 3.07 to VDDA and 1.93 to cell nodes).
+     - ``signoff sim signoff/gibkeysram.toml write --corner typ,slow,sf``, 40 samples: worst
+       0.567 ns at slow (0.471 before), 0.484 at sf, 0.362 at typ. The read bench at slow and sf,
+       nominal: access 1.969 and 1.594 ns (1.927 and 1.548 before), split at SAE 293.4 and 270.3 mV
+       (257.3 and 237.7), no error. The CI run repeats both rows.
    * - W7
      - LU.a is not measured by the project's rule script, and LU.b has 0.29 um left.
      - minor
@@ -331,13 +335,14 @@ not built yet, the row says so, and the part stands on the pending list (signoff
        model benches (datasheet, cell trade). Not built yet: the powerup bench on the kit's cell and
        the cells between (pending cell_choice).
    * - W11
-     - The write bench takes each wordline's first rising crossing, and a start-up glitch can come
+     - The write bench took each wordline's first rising crossing, and a start-up glitch can come
        first.
      - moderate
-     - Take the first rise after the start-up, with a glitch case in the measurement's tests.
-     - Not built yet (pending write_glitch). The present cell's worst write time is 0.471 ns
-       (CI run of 6636793), which a glitch taken for the wordline's rise would have lengthened by
-       the whole delay from the glitch to the real rise.
+     - measure/write.py starts each write at the first rising crossing inside the row's own
+       window, from the waveforms that the deck writes.
+     - tests/test_write.py: a clean write with a known time, a glitch that the old rule would
+       have read as 10 ns, a cell never written, two rows in both orders, and a missing or garbled
+       table, which fails. The write row of the CI run uses it.
    * - W12
      - The race benches' save, split and initial-condition lines spell the extracted node names,
        so the powerup bench records nothing on the schematic array.

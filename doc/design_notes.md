@@ -19,9 +19,16 @@ The write bench first timed each cell with `meas ... trig ... targ`. For a cell 
 written, the measure fails, and a failed measure that other lines use voids the run instead of
 giving a figure above the limit. The crossings are now found from the saved vectors and linearly
 interpolated, and a cell that does not complete reads as 10 ns. The wordlines start high under
-`uic`, so the wordline time is taken at its first rising crossing, not at its first sample above
+`uic`, so the wordline time was taken at its first rising crossing, not at its first sample above
 half supply. The bench prints the slowest cell's QB at wordline fall beside the time, so a run in
 which every sample fails still shows that mismatch acts.
+
+The first rising crossing was still wrong: with wider access devices a start-up glitch of 10 to
+20 ps crossed first on some rows, and every sample read 10 ns, never written. The deck now writes
+each row's wordline, Q and QB to a file, and `measure/write.py` starts each write at the first
+rising crossing inside the row's own window (4 ns plus 4 ns a row), failing where the wordline is
+not low at the window's start or the cell already holds its new value. On samples 1 to 4 at typ,
+slow and sf with the old load it gave the same times as the deck's own measure to four decimals.
 
 ## Read bench stopped in the power-up race
 
