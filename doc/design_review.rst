@@ -250,8 +250,14 @@ not built yet, the row says so, and the part stands on the pending list (signoff
      - serious
      - Live dummy cells (wordline at VSS, nodes free, on VDDA), or a measured bias that is small
        against the spread of the decision.
-     - Not built yet: the edge-cell bias on Magic's netlist, before and after (pending
-       edge_cells).
+     - ``make edge_bias`` (benches/edge_bias.sp, measure/edge_bias.py) on Magic's netlist of the
+       array, nominal tt, a 200 ns VDDA ramp: the pull-up tilt at which a cell powers up either
+       way, bisected to 0.1 mV, edge cell against r7c7 with the other cells on a fixed draw and
+       its inverse. Before the repair: r0c0 +3.81 mV at 25 C, 1.2 V and +3.28 mV at 85 C, 1.08 V
+       (0.28 and 0.24 of the pull-up pair's 13.58 mV sigma, 61% ones in place of 50%), r7c15
+       -2.59 and -2.22 mV, r0c15 -1.66 and -1.41 mV, r15c0 +1.34 and +1.22 mV, r0c7 +1.06 and
+       +0.94 mV. Not small against the spread at the corner cells; the live dummy ring is not
+       built yet (pending edge_cells).
    * - W2
      - The race benches simulate the extraction with every coupling between unjoined nets moved to
        VSS. On Magic's netlist the powerup bench moved 1 to 12 cells and the flip figure by up to

@@ -866,3 +866,19 @@ runs ended with "timestep too small" on the gate's nodes (typ at 124 ns, fast at
 default charge tolerance and a 1 ns step cap. The clock is not needed: the header sets RDY by
 itself, and a sleeping macro sees no clock. With the clock held low, the powerup bench's charge
 tolerance (1e-16) and its 0.25 ns step cap, both runs complete.
+
+## Edge cells against inner cells
+
+`make edge_bias` finds, on Magic's netlist of the drawn array with nominal devices, the tilt on one
+pull-up's gate at which a cell powers up either way. With every cell nominal the array decides in
+a wave from its edges inward, and an inner cell then follows its neighbours instead of deciding on
+its own, so the other 250 cells carry a fixed draw of pull-up tilts (sigma 13.58 mV, seed 1), and
+each trip is the mean of that draw and its inverse; the fully balanced array agrees within
+0.15 mV. The inner cell r7c7 trips at +0.03 mV. The two corner cells that the half turn maps onto
+each other trip at exactly -1.469 and +1.469 mV, as the symmetry requires. The largest bias is at
+r0c0, +3.81 mV at 25 C and 1.2 V, 0.28 sigma, although its node imbalance to VSS is the smallest
+of the cells measured: it also differs to VDDA and to the bitlines. Replaying the header's VDDA
+in place of the linear ramp moved the trips by at most 0.06 mV at 25 C and by 5 to 10% at 85 C.
+Twelve outcomes at reltol 1e-5 and a 0.1 ns cap, at each trip plus and minus 0.2 mV, agreed with
+the bisection. The model's spread in its own unit (9.83 and 9.23 mV of VT ln(Iq/Iqb)) converts to
+13.13 mV of pull-up tilt with the 1.378 mV per mV found on one nominal cell.
