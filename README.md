@@ -67,7 +67,7 @@ the same figures by corner.
 | power-up flips against the 25 C, 1.2 V enrollment | at most 15% (stretch 8%) | at most 7.422% over the 40 runs of seeds 1 and 2 (fast, 85 C, 1.08 V, seed 2); at most 8.984% over every draw run, seeds 30001 and 30002 included (fs, 85 C, 1.08 V, seed 30001) | powerup, CI run of b2d100a; `make robustness` on 3703463 and c6012c8 |
 | ones in the response | 45 to 55% (stretch) | 46.875 to 52.344% on seeds 1 and 2; 46.875 to 56.641% over every draw run | powerup, CI run of b2d100a; `make robustness` |
 | power-up flips at typ, mean of two seeds of the worst point | stretch, compared with the model | 3.711% (85 C, 1.08 V) | powerup, CI run of b2d100a |
-| power-up flips, model, noise-free | within 5 points of the transistors at typ | 3.580 and 3.308% (mean 3.444%), 0.27 points from the transistors; 10.947 and 8.741% at fs | model, CI run of b2d100a (typ), `signoff sim` of the model of 463cbd6 (fs) |
+| power-up flips, model, noise-free | within 5 points of the transistors at typ | 3.580 and 3.308% (mean 3.444%), 0.27 points from the transistors; 10.947 and 8.741% at fs | model, CI run of b2d100a (typ), `signoff sim` of the model of d3fbd84 (fs) |
 | flips with noise and key failure after BCH[255,21,111], estimates from .noise | key failure at most 1e-6 (budget) | typ: 8.39 and 9.26%, log10 key failure -10.6 and -9.0; fs: 13.66 and 12.55%, log10 -3.7 and -4.7 (over the budget) | model, as above |
 | bits following stored data after a power-down | 0 | 0 and 0% at typ; 0% at every corner on seeds 30001 and 30002 | powerup_repeat, clock stopped across the sleep, CI run of b2d100a and `make robustness` |
 | retention leakage of the array | at most 300 nA | 274.0 and 276.4 nA fast | leak, CI run of b2d100a |

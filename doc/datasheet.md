@@ -238,7 +238,7 @@ bandwidth, and is added independently at each power-up. Key failure is the chanc
 | offset sign against the block's own ramp | 97.5% | 98.4% | 96.9% | 96.6% |
 
 The typical columns are from the CI run of commit b2d100a, the fs columns from `signoff sim` runs
-of the model of commit 463cbd6. At typical the model gives 3.444% (mean of the two seeds) against
+of the model of commit d3fbd84. At typical the model gives 3.444% (mean of the two seeds) against
 3.711% from the transistors (model_agreement_pp 0.27 points, goal at most 5). At fs the model's
 10.947 and 8.741% lie above the transistors' 5.469 and 7.031% at that point. With noise, the key
 failure estimate at fs is 1e-3.7 and 1e-4.7, far above the budget of 1e-6 at the worst point. On
