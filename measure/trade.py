@@ -64,20 +64,25 @@ def model_figures(folder):
 def powerup_flips(folders, corners=POWERUP_CORNERS, points=POWERUP_POINTS, draws=POWERUP_DRAWS):
     """Flip and ones fractions of the powerup runs under folders, by (corner, temperature, supply).
 
-    Every corner and point must hold exactly draws runs, each with its figures in post.log.
+    A run of a later folder replaces the run of the same draw in an earlier one (a rerun at a finer
+    step). Every corner and point must then hold exactly draws runs, each with its figures in
+    post.log.
     """
+    chosen = {}
+    for folder in folders:
+        for run in sorted(path for path in Path(folder).iterdir() if path.is_dir()):
+            match = RUN_NAME.match(run.name)
+            if not match:
+                raise ValueError(f"{run}: not a powerup run of a corner, temperature, supply and draw")
+            corner, temp, vdd, draw = match.groups()
+            chosen[(corner, float(temp), float(vdd), int(draw))] = run
     found = {}
-    runs = [path for folder in folders for path in sorted(Path(folder).iterdir()) if path.is_dir()]
-    for run in runs:
-        match = RUN_NAME.match(run.name)
-        if not match:
-            raise ValueError(f"{run}: not a powerup run of a corner, temperature, supply and draw")
-        corner, temp, vdd, _ = match.groups()
+    for (corner, temp, vdd, _), run in sorted(chosen.items()):
         figures = printed_figures(run / "post.log")
         for name in ("flip_pct", "ones_pct"):
             if name not in figures:
                 raise ValueError(f"{run}: no {name}")
-        found.setdefault((corner, float(temp), float(vdd)), []).append(figures)
+        found.setdefault((corner, temp, vdd), []).append(figures)
     result = {}
     for corner in corners:
         for temp, vdd in points:
@@ -135,6 +140,13 @@ def table(rows):
     return "\n".join(lines) + "\n"
 
 
+def powerup_folders(variant):
+    """The powerup runs of a variant, and the reruns at a finer step that replace some of them."""
+    folders = [variant / point / "spec" / "powerup" for point in ("hot", "cold")]
+    rerun = variant / "rerun" / "spec" / "powerup_fine"
+    return folders + [rerun] if rerun.is_dir() else folders
+
+
 def main(argv):
     from scripts.trade_cells import PAIRS, VARIANTS, area_um2
 
@@ -160,7 +172,7 @@ def main(argv):
     if powerup:
         sys.stdout.write("\nFlips in the powerup bench (%), mean (worst) of the draws:\n\n")
         variants = [
-            (name, powerup_flips([args.folder / name / point / "spec" / "powerup" for point in ("hot", "cold")]))
+            (name, powerup_flips(powerup_folders(args.folder / name)))
             for name in powerup
         ]
         sys.stdout.write(powerup_table(variants))

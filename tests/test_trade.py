@@ -134,3 +134,14 @@ def test_unknown_variant_fails():
     from measure.trade import main
     with pytest.raises(ValueError, match="unknown variants: nocell"):
         main(["trade", str(CASES), "--variants", "chosen,nocell"])
+
+
+def test_a_rerun_replaces_the_same_draws():
+    cold = ((-40.0, 1.32),)
+    runs = powerup_cases("trade_powerup_rerun", points=cold, folders=("cold", "fine"))
+    assert [figure["flip_pct"] for figure in runs[("typ", -40.0, 1.32)]] == [1.5, 2.5]
+
+
+def test_a_stopped_run_without_a_rerun_fails():
+    with pytest.raises(FileNotFoundError):
+        powerup_cases("trade_powerup_rerun", points=((-40.0, 1.32),), folders=("cold",))
