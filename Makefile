@@ -68,10 +68,18 @@ $(OUTSIDE): signoff/gibkeysram.toml benches/outside.toml
 	mkdir -p build
 	cat $^ > $@
 
-# a power-up from reset and its streamed key at typical, two mismatch seeds, the first shown
+# a power-up from reset and its streamed key at typical, two mismatch seeds side by side, the
+# first shown: its progress and its response from the cell nodes once the race is decided while
+# it runs, then the streamed key. The run goes to the background, and the file exit, written when
+# signoff has ended, holds its status and ends the following of the log.
 demo: build $(OUTSIDE)
-	signoff sim $(OUTSIDE) demo --corner typ --samples 2 -j 2 --out build/demo
-	$(PYTHON) scripts/show_response.py build/demo/spec/demo/typ_sample_1 1.2
+	rm -rf build/demo
+	mkdir -p build/demo
+	{ signoff sim $(OUTSIDE) demo --corner typ --samples 2 -j 2 --out build/demo; echo $$? > build/demo/exit; } & \
+		$(PYTHON) scripts/show_response.py build/demo/spec/demo/typ_sample_1 1.2 --follow build/demo/exit \
+		|| following=failed; \
+		wait; test "$$(cat build/demo/exit)" = 0 && test -z "$$following"
+	$(PYTHON) scripts/show_response.py build/demo/spec/demo/typ_sample_1 1.2 --check-rdy
 
 # the power-up response of the powerup bench against a tighter run of the same draw and point,
 # at three corners; the design notes hold the differing cells

@@ -178,8 +178,10 @@ project's own keys, so the macro is not released.
 
 ## Use
 
-    make demo         # a power-up from reset at typical: prints the 256-bit response and its
-                      # check against the cell nodes (about 12 minutes)
+    make demo         # a power-up from reset at typical, two seeds side by side: prints the first
+                      # seed's progress in simulated time, its 256-bit response from the cell
+                      # nodes once the race is decided (after about 5 minutes), then its streamed
+                      # key and the checks against the cell nodes (about 13 minutes)
     make test         # CI's test: the project's own tests and rule measurement, then signoff run
                       # -j 10 on signoff/gibkeysram_array.toml and on signoff/gibkeysram.toml
     make rules        # the project's own measurement of LU.a, LU.b and the wide-line spacing on the array
