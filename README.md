@@ -157,7 +157,7 @@ rows left in `signoff/pending` are parts not built yet, under the project's own 
 | model | about 2 min a run (about 1 min of ngspice alone) | 3 min |
 | seqbench | under 1 s | - |
 | seqflow | 2.1 min, synthesis to routing on two threads | - |
-| demo (outside CI) | 12.1 and 12.2 min for the two typical seeds run side by side on a shared machine, 1.39 us simulated (`make demo` on c5cc604); 11.1 and 11.3 min with the gate netlist (`make gates`) | - |
+| demo (outside CI) | 13.1 min for the two typical seeds side by side, the first response shown after 4.6 min, with the machine at a load of 16 on eight cores, 1.39 us simulated (`make demo` on bf75ddc) | - |
 
 The macro bench is far over its budget: its circuit has about 9000 equations whose device
 evaluation takes about 13 ms a Newton iteration alone and about 24 ms with eight runs at once
