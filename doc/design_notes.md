@@ -750,7 +750,7 @@ measured lead (see CE's precharge lead). The installed OpenROAD's `report_worst_
 
 ## The sequencer's gate netlist in the macro's run
 
-`make gates` on the sequencer and harness of commit c5cc604 put the routed netlist of the
+`make gates` on commit 660930c put the routed netlist of the
 sequencer's flow (312 cells, kit cell models in Icarus) in place of the RTL in the demo run at
 typical, both seeds. Both streamed their 32 words with 0 stream errors, and the keys were equal word
 for word to those of the RTL (`make demo` on the same sources): 85 43 f6 d8 ... 4f dc for seed 1 and
