@@ -337,9 +337,13 @@ not built yet, the row says so, and the part stands on the pending list (signoff
      - The cell is to be chosen from a transistor-level trade that includes the kit's cell and
        cells between the two, taking the fewest flips at the worst point that meets every binding
        row with margin.
-     - ``make trade`` runs the chosen cell and four neighbours through the snm, write, leak and
-       model benches (datasheet, cell trade). Not built yet: the powerup bench on the kit's cell and
-       the cells between (pending cell_choice).
+     - ``make trade`` on 660930c: the kit cell's sizes, the kit's widths with the long pull-up and
+       the short pull-up beside the chosen cell and its neighbours through the snm, write, leak
+       and model benches, and the powerup bench on four draws at typ and fs, (85 C, 1.08 V) and
+       (-40 C, 1.32 V), for five of them (datasheet, cell trade). Worst flips 4.30% for the kit's
+       cell (468.6 nA), 8.59% for the kit's widths (298.8 nA) and 12.50% for the chosen cell
+       (281.1 nA). The chosen cell stays, as the only one under 300 nA with margin. The short
+       pull-up's powerup runs were not made (pending trade_short_pull_up).
    * - W11
      - The write bench took each wordline's first rising crossing, and a start-up glitch can come
        first.

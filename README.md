@@ -75,7 +75,7 @@ the same figures by corner.
 | sequencer bench | 0 failures, 0 unknown outputs after reset | 0 of 11090 checks failed, 0 unknown outputs | seqbench, Icarus, CI run of b2d100a |
 | sequencer flow, slow and fast, 5% derate | slack at least 0, no route violation | setup 1.720 ns, hold 0.125 ns, 0 violations, 309 cells | seqflow, CI run of b2d100a |
 | sequencer gate netlist in the macro's run | - | 0 stream errors on both typical seeds, keys equal to the RTL's | `make gates` on 660930c |
-| CE lead before CLK rise (precharge) | - | 0.532 ns slow, 0.377 ns sf (first access after RDY, 150 mV at SAE) | the sweep of `make ce_lead` on the sources of b2d100a, nominal models |
+| CE lead before CLK rise (precharge) | - | 0.532 ns slow, 0.377 ns sf (first access after RDY, 150 mV at SAE) | the sweep of `make ce_lead` on the sources now committed as c916e3b, nominal models |
 | header wake-up | budget 500 ns at slow | 178.0 typ, 332.2 slow, 104.3 fast, 230.2 sf, 157.2 fs ns | header block bench (`make header`) |
 | header detector edges | one a power-up | one each of STEP_SEEN, GATE_LOW, VOK and RDY at every corner | header block bench |
 | header gate over a 1 ms hold | stays at VSS | at most 0.20 mV above VSS, RDY at 100% | `make retention`, fast and fs at 1.32 V |

@@ -882,3 +882,26 @@ in place of the linear ramp moved the trips by at most 0.06 mV at 25 C and by 5 
 Twelve outcomes at reltol 1e-5 and a 0.1 ns cap, at each trip plus and minus 0.2 mV, agreed with
 the bisection. The model's spread in its own unit (9.83 and 9.23 mV of VT ln(Iq/Iqb)) converts to
 13.13 mV of pull-up tilt with the 1.378 mV per mV found on one nominal cell.
+
+## The cell against the kit's SRAM cell
+
+`make trade` now puts, beside the chosen cell and its neighbours, the sizes of the kit's own SRAM
+bit cell (pull-down and access 0.30/0.13, pull-up 0.15/0.13 um), the kit's widths with this cell's
+long pull-up, and this cell with a short pull-up into the schematic array, and runs the powerup
+bench on four draws at typ and fs, at (85 C, 1.08 V) and (-40 C, 1.32 V), for five of them. The
+tables are in the datasheet (cell trade). The kit's cell flips least (4.30% at worst against 12.50%
+for the chosen cell) and leaks 468.6 nA at fast. The kit's widths with the long pull-up flip less
+than the chosen cell at every point (8.59% at worst) and leak 298.8 nA, 0.4% under the 300 nA limit
+on the schematic. The drawn array leaked 1.7% less than its schematic for the chosen cell (276.4
+against 281.1 nA), which is no margin either. The chosen cell stays, as the only one that meets the
+binding row with margin. The next candidate is a cell between the two, for example access devices
+of 0.22 um with the kit's pull-down, which the trade has not run.
+
+Four of the 72 powerup runs of the trade stopped with "timestep too small", all at -40 C and
+1.32 V: the kit's cell at typ, draw 3 (on the header's EN_B at 218 ns), and the cell with the
+0.18 um pull-up at typ, draws 2 and 4, and at fs, draw 3 (on the clock buffer's node). The same
+draws at a 0.1 ns step cap (benches/powerup.sp with the cap changed, under build/trade) all
+completed, and the kit's cell's three draws that had completed at 0.25 ns gave the same flips at
+0.1 ns (4.297, 3.125 and 1.172%), so the trade's table takes the 0.1 ns runs of those points. The
+CI's powerup runs of the chosen cell on the extracted array complete at 0.25 ns. The short
+pull-up's powerup runs were not made, for the time they would take.
