@@ -127,8 +127,10 @@ two inverters behind the CLK pin. CE's real setup is the precharge's lead ahead 
 0.55 ns, the measured lead rounded up.
 
 Latch setup and hold and clock-to-Q are from `make timing` on commit 1a53304 (nominal models,
-the macro's schematic periphery with the extracted array). CE's precharge lead is from
-the sweep of `make ce_lead` on the sources of commit b2d100a (nominal models, slow and sf only). Read access and wake-up are
+the macro's schematic periphery with the extracted array), before the replica bitline took the
+extracted 15.5 fF in place of 10 fF, which made the read bench's access 0.042 ns slower at slow
+and 0.046 ns at sf; `make timing` has not been run again since. CE's precharge lead is from
+the sweep of `make ce_lead` on the sources now committed as c916e3b (nominal models, slow and sf only). Read access and wake-up are
 from the CI run of commit b2d100a: read access with nominal models on the row farthest from the
 sense amplifiers, wake-up as the worse of seeds 1 and 2. All times are in ns.
 
@@ -253,28 +255,52 @@ race. The race is seeded with both storage nodes near a fifth of VDDA, where onl
 conduct, so the pull-up pair decides it (design notes, power-up model). The pull-up's long channel
 keeps the array's leakage under the limit.
 
-The chosen cell and four neighbours, from the runs of `make trade` on the cells and model of commit
-463cbd6. Read SNM is the worst of 40 samples at each of the five corners at 1.08 V (bitcell alone),
-the write time the worst of 40 samples at slow, and the leakage the worse of two samples of the
-schematic array at fast. The flips, the noise estimate and the key failure come from the model at
-typical (mean of seeds 1 and 2, worst of the four points). The gate area is the sum over the six
-devices and measures their mismatch only. Only the chosen cell is drawn.
+The chosen cell, its neighbours, the sizes of the kit's own SRAM bit cell (sg13g2_sram, pull-down
+and access 0.30/0.13, pull-up 0.15/0.13 um) and the cells between them, each in the schematic
+array with every other cell unchanged. Read SNM is the worst of 40 samples at each of the five
+corners at 1.08 V (bitcell alone), the write time the worst of 40 samples at slow, and the leakage
+the worse of two samples of the schematic array at fast. The flips, the noise estimate and the key
+failure come from the model at typical (mean of seeds 1 and 2, worst of the four points). The gate
+area is the sum over the six devices and measures their mismatch only. Only the chosen cell is
+drawn. The first five rows are from `make trade` on the bitcell and model now in commit 7b3b3f6,
+whose write bench loaded the bitline with 7.2 fF (marked *); the last three from `make trade` on
+commit 660930c, with the extracted 15.5 fF, under which the chosen cell writes in 0.567 ns (`signoff
+sim` of the write bench on d3fbd84).
 
 | variant | pull-up | pull-down | access | gate area (um2) | read SNM, worst (mV) | write, worst (ns) | leakage, fast (nA) | flips, model (%) | flips with noise, estimate (%) | log10 key failure, estimate |
 |---|---|---|---|---|---|---|---|---|---|---|
-| chosen | 0.15/0.35 | 0.22/0.13 | 0.15/0.13 | 0.201 | 67.2 | 0.471 | 281.1 | 3.44 | 8.82 | -9.8 |
-| scaled_up | 0.225/0.525 | 0.33/0.195 | 0.225/0.195 | 0.453 | 67.2 | 0.609 | 737.1 | 17.10 | 20.02 | -0.6 |
-| scaled_down | 0.15/0.28 | 0.176/0.13 | 0.15/0.13 | 0.169 | 66.3 | 0.433 | 301.4 | 3.63 | 8.50 | -10.4 |
-| wide_pull_down | 0.15/0.35 | 0.44/0.13 | 0.15/0.13 | 0.258 | 118.0 | 0.554 | 378.7 | 2.55 | 7.54 | -12.5 |
-| pull_up_018 | 0.15/0.18 | 0.22/0.13 | 0.15/0.13 | 0.150 | 96.4 | 0.411 | 366.5 | 2.21 | 6.58 | -15.0 |
+| chosen | 0.15/0.35 | 0.22/0.13 | 0.15/0.13 | 0.201 | 67.2 | 0.471* | 281.1 | 3.44 | 8.82 | -9.8 |
+| scaled_up | 0.225/0.525 | 0.33/0.195 | 0.225/0.195 | 0.453 | 67.2 | 0.609* | 737.1 | 17.10 | 20.02 | -0.6 |
+| scaled_down | 0.15/0.28 | 0.176/0.13 | 0.15/0.13 | 0.169 | 66.3 | 0.433* | 301.4 | 3.63 | 8.50 | -10.4 |
+| wide_pull_down | 0.15/0.35 | 0.44/0.13 | 0.15/0.13 | 0.258 | 118.0 | 0.554* | 378.7 | 2.55 | 7.54 | -12.5 |
+| pull_up_018 | 0.15/0.18 | 0.22/0.13 | 0.15/0.13 | 0.150 | 96.4 | 0.411* | 366.5 | 2.21 | 6.58 | -15.0 |
+| kit_widths | 0.15/0.35 | 0.30/0.13 | 0.30/0.13 | 0.261 | 78.7 | 0.617 | 298.8 | 2.28 | 7.75 | -12.0 |
+| kit_cell | 0.15/0.13 | 0.30/0.13 | 0.30/0.13 | 0.195 | 119.7 | 0.543 | 468.6 | 1.67 | 5.46 | -18.6 |
+| short_pull_up | 0.15/0.13 | 0.22/0.13 | 0.15/0.13 | 0.135 | 108.7 | 0.500 | 450.9 | 2.20 | 6.05 | -16.6 |
 
-Only the chosen cell meets the retention leakage limit (300 nA at fast). The cell with the pull-up
-at 0.18 um, and the one with a pull-down twice as wide, flip less and read with more margin, but
-leak 366.5 and 378.7 nA. Scaling every device by 1.5 does not leave the flips alone, as a pure
-mismatch scaling would. Its offsets correlate less between 25 C and 85 C (rho 0.85 and 0.87 against
-0.994 and 0.995), and the model's own ramp flipped 10.9 and 17.2% of its 64 cells at its worst
-point, where the model predicts 17.7 and 16.5% at 85 C and 1.08 V. The cause at these lengths was
-not looked into. All figures here are schematic or model figures.
+The powerup bench on the same schematic arrays, draws 1 to 4, at typ and fs (`make trade` on
+commit 660930c). Flips in % of the 256 cells against each draw's own enrollment, mean (worst) of the
+four draws:
+
+| variant | typ, 85 C, 1.08 V | typ, -40 C, 1.32 V | fs, 85 C, 1.08 V | fs, -40 C, 1.32 V | worst of every run | ones, range (%) |
+|---|---|---|---|---|---|---|
+| chosen | 6.74 (7.81) | 3.61 (4.69) | 9.86 (12.50) | 4.88 (6.25) | 12.50 | 44.1 to 51.2 |
+| kit_widths | 3.91 (4.30) | 3.71 (3.91) | 6.35 (8.59) | 4.49 (5.08) | 8.59 | 44.1 to 51.2 |
+| pull_up_018 | 4.39 (5.86) | 2.34 (3.12) | 6.64 (8.98) | 4.39 (5.86) | 8.98 | 45.7 to 52.7 |
+| kit_cell | 2.64 (3.52) | 3.22 (4.30) | 2.54 (3.12) | 3.22 (4.30) | 4.30 | 45.3 to 51.6 |
+
+Only the chosen cell meets the retention leakage limit (300 nA at fast) with margin. The kit's
+widths with this cell's long pull-up flip less at every point (8.59% against 12.50% at worst) and
+read with more margin, but leak 298.8 nA, 0.4% under the limit on the schematic, and the kit's cell
+itself, which flips least (4.30% at worst), leaks 468.6 nA. A shorter pull-up (0.18 or 0.13 um)
+buys fewer flips with leakage over the limit, and a pull-down twice as wide does the same. Scaling
+every device by 1.5 does not leave the flips alone, as a pure mismatch scaling would. Its offsets
+correlate less between 25 C and 85 C (rho 0.85 and 0.87 against 0.994 and 0.995), and the model's
+own ramp flipped 10.9 and 17.2% of its 64 cells at its worst point, where the model predicts 17.7
+and 16.5% at 85 C and 1.08 V. The cause at these lengths was not looked into. On the schematic
+array the chosen cell flips more than on the extracted one (6.74% against 3.711% at typ, 85 C,
+1.08 V), so the trade compares cells with each other and the fingerprint table above gives the
+macro's figures. All figures here are schematic or model figures.
 
 ## Sequencer
 

@@ -901,7 +901,10 @@ Four of the 72 powerup runs of the trade stopped with "timestep too small", all 
 1.32 V: the kit's cell at typ, draw 3 (on the header's EN_B at 218 ns), and the cell with the
 0.18 um pull-up at typ, draws 2 and 4, and at fs, draw 3 (on the clock buffer's node). The same
 draws at a 0.1 ns step cap (benches/powerup.sp with the cap changed, under build/trade) all
-completed, and the kit's cell's three draws that had completed at 0.25 ns gave the same flips at
-0.1 ns (4.297, 3.125 and 1.172%), so the trade's table takes the 0.1 ns runs of those points. The
+completed, and the trade's table takes the 0.1 ns runs of those points. The kit's cell's three
+draws that had completed at 0.25 ns gave the same flips at 0.1 ns (4.297, 3.125 and 1.172%), but
+the 0.18 um pull-up's five moved by 0 to 6 cells (5.469 against 3.125% at typ, draw 1), so its
+powerup figures at 0.25 ns are not shown converged, and the other points of the trade were not
+checked against a finer step. The
 CI's powerup runs of the chosen cell on the extracted array complete at 0.25 ns. The short
 pull-up's powerup runs were not made, for the time they would take.
