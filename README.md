@@ -169,12 +169,16 @@ macro bench: tolerances).
 ## Release
 
 `signoff run --release signoff/gibkeysram_array.toml` on the array of commit b2d100a ended
-SIGNOFF PASS. The release run of `signoff/gibkeysram.toml` has not been made: it is a whole run of
-that configuration (88 min in the CI run of b2d100a), which did not fit in the time left after
-that CI run. Two attempts, one beside the CI run at the lowest priority and one after it, were
-stopped before any of their runs had ended. In the CI run of b2d100a that configuration ended SIGNOFF PASS with no
-row of its own on the pending list. The pending list still holds parts not built yet, under the
-project's own keys, so the macro is not released.
+SIGNOFF PASS; that commit did not land, and its array is the one committed in c916e3b. Since then
+the array gained its fill exclusion, and the array's release run has not been made again.
+
+The release run of `signoff/gibkeysram.toml` has been tried three times. The first two were
+stopped before any of their runs had ended. The third, on commit c916e3b, ran for 2 h 41 min with
+other simulations sharing the machine (a load of 16 on eight cores): every row was met except the
+wakeup row, whose two slow runs had not finished within the bench's 30 minutes (about 11 minutes
+on a core to itself), so the run failed by time-out, and it was ended while it ran its planted
+faults. The pending list still holds parts not built yet, under the project's own keys, so the
+macro is not released.
 
 ## Use
 
