@@ -72,6 +72,9 @@ the same figures by corner.
 | bits following stored data after a power-down | 0 | 0 and 0% at typ; 0% at every corner on seeds 30001 and 30002 | powerup_repeat, clock stopped across the sleep, CI run of b2d100a and `make robustness` |
 | retention leakage of the array | at most 300 nA | 274.0 and 276.4 nA fast | leak, CI run of b2d100a |
 | retention leakage of the drawn array alone | at most 300 nA | 274.0 and 276.4 fast, 3.50 and 3.52 typ, 0.186 slow nA | array_leak, own configuration, CI run of b2d100a |
+| sleep current, PWR_EN low after a clear | - | 19.6 nA typ, 1383 nA fast | `make sleep` on 6b1a92c, nominal models |
+| edge cell's power-up bias against an inner cell | small against the decision's spread | up to 3.81 mV at r0c0 (0.28 of the pull-up pair's sigma), 25 C, 1.2 V | `make edge_bias` on Magic's netlist of the array of c916e3b, nominal tt |
+| cell trade, worst flips of four draws, schematic array | fewest flips that meets 300 nA with margin | chosen cell 12.50% at 281.1 nA stays; the kit's widths 8.59% at 298.8 nA, the kit's cell 4.30% at 468.6 nA | `make trade` on 660930c |
 | sequencer bench | 0 failures, 0 unknown outputs after reset | 0 of 11090 checks failed, 0 unknown outputs | seqbench, Icarus, CI run of b2d100a |
 | sequencer flow, slow and fast, 5% derate | slack at least 0, no route violation | setup 1.720 ns, hold 0.125 ns, 0 violations, 309 cells | seqflow, CI run of b2d100a |
 | sequencer gate netlist in the macro's run | - | 0 stream errors on both typical seeds, keys equal to the RTL's | `make gates` on 660930c |
@@ -203,6 +206,7 @@ macro is not released.
     make trade        # the cell trade: the chosen cell, its neighbours and the kit cell's sizes
     make ce_lead      # CE's precharge lead before CLK rise at slow and sf
     make sleep        # the macro's current with PWR_EN low after a clear, at typ and fast
+    make edge_bias    # the edge cells' power-up bias against an inner cell, on Magic's netlist
     make datasheet-plots  # the datasheet's plots under doc/, from a finished CI run
 
 The targets after `make test` run outside CI, from build/outside.toml, the configuration with

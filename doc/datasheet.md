@@ -376,6 +376,9 @@ to TopMetal2 over its outline. The no-fill layers of Activ, GatPoly and Metal1 t
 drawn, because the kit's Magic set-up reads them as obstructions and drops most of the extracted
 coupling (the bitline read 0.22 fF with them). The kit's fill script, run on a test chip around the
 macro, put no Activ, GatPoly or metal fill on it with the layers drawn. The dummy ring's nodes are
-tied to the rails, so an edge cell sees a fixed node on one side (design review, W1).
+tied to the rails, so an edge cell sees a fixed node on one side. On Magic's netlist that gives
+the corner cell r0c0 a power-up bias of 3.81 mV of pull-up tilt at 25 C and 1.2 V, 0.28 of the
+pull-up pair's sigma, so it powers up one way in about 61% of devices (`make edge_bias` on the
+array of c916e3b, nominal tt); the other edge cells measured lie within 2.6 mV.
 
 ![array](layout_array.png) ![four cells](layout_bitcell.png)
