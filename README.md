@@ -171,9 +171,9 @@ macro bench: tolerances).
 
 ## Release
 
-`signoff run --release signoff/gibkeysram_array.toml` on the array of commit b2d100a ended
-SIGNOFF PASS; that commit did not land, and its array is the one committed in c916e3b. Since then
-the array gained its fill exclusion, and the array's release run has not been made again.
+`signoff run --release signoff/gibkeysram_array.toml` on commit 060654c, with the array's fill
+exclusion and the planted case of LU.a, ended SIGNOFF PASS (DRC, LVS, extraction, its two rows and
+its three planted faults, 1 min 44 s on one core).
 
 The release run of `signoff/gibkeysram.toml` has been tried three times. The first two were
 stopped before any of their runs had ended. The third, on commit c916e3b, ran for 2 h 41 min with
