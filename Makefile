@@ -5,7 +5,7 @@ include Makefile.cosim
 
 CONFIGS := signoff/gibkeysram_array.toml signoff/gibkeysram.toml
 
-.PHONY: all build layout lumped rules plots datasheet-plots check-generated unit test demo convergence timing header retention guards crossings robustness seqbench seqflow gates trade ce_lead edge_bias sleep clean
+.PHONY: all build layout lumped rules plots datasheet-plots check-generated unit test demo convergence timing header retention guards crossings robustness seqbench seqflow gates trade ce_lead edge_bias sleep clock_stopped clean
 
 all: build
 
@@ -120,6 +120,25 @@ retention: build $(OUTSIDE)
 # the macro's current from its supply pin with PWR_EN low after a clear, at typ and fast
 sleep: build $(OUTSIDE)
 	signoff sim $(OUTSIDE) sleep --corner typ,fast -j 2 --out build/sleep
+
+# the powerup bench with the clock stopped against the clock running, at the convergence point,
+# typ and fast, both seeds; the cells that differ are set against the convergence count
+CLOCK_STOPPED := build/clock_stopped
+
+clock_stopped: build $(OUTSIDE)
+	mkdir -p $(CLOCK_STOPPED)
+	sed 's/^vclock .*/vclock clock_source 0 0/' benches/powerup.sp > $(CLOCK_STOPPED)/powerup_clock_stopped.sp
+	grep -q '^vclock clock_source 0 0$$' $(CLOCK_STOPPED)/powerup_clock_stopped.sp
+	printf '\n[[bench]]\nname = "powerup_clock_stopped"\ndeck = "$(CLOCK_STOPPED)/powerup_clock_stopped.sp"\npost = "python3 -m measure.powerup"\nminutes = 30\n' \
+		| cat $(OUTSIDE) - > $(CLOCK_STOPPED)/config.toml
+	signoff sim $(CLOCK_STOPPED)/config.toml powerup powerup_clock_stopped --corner typ,fast --at temp=85 \
+		--at vdd=1.32 --samples 2 -j 8 --out $(CLOCK_STOPPED)/run
+	for corner in typ fast; do for sample in 1 2; do for file in point enroll; do \
+		run=$${corner}_temp_85.0_vdd_1.32_sample_$$sample; \
+		printf '%s %s ' $$run $$file; \
+		$(PYTHON) -m measure.powerup --differ $(CLOCK_STOPPED)/run/spec/powerup/$$run/$$file.txt \
+			$(CLOCK_STOPPED)/run/spec/powerup_clock_stopped/$$run/$$file.txt || exit 1; \
+	done; done; done
 
 # the sampled RDY cleared at once: the clock stopped across a sleep with CE high, and PWR_EN
 # falling in a write cycle, each judged by measure/guard.py
