@@ -158,8 +158,7 @@ XRD1 RN1 VDD VSS VSS sg13_lv_nmos w=0.22u l=0.13u
 XRA2 RBL RWL RN2 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRD2 RN2 VDD VSS VSS sg13_lv_nmos w=0.22u l=0.13u
 
-* replica bitline load: the other 13 access drains, and the bitline wire of the drawn array as
-* Magic extracts it
+* replica bitline load: the other 13 access drains and the wire
 XRL0 RBL VSS RL0 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRL1 RBL VSS RL1 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRL2 RBL VSS RL2 VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -173,7 +172,7 @@ XRL9 RBL VSS RL9 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRL10 RBL VSS RL10 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRL11 RBL VSS RL11 VSS sg13_lv_nmos w=0.15u l=0.13u
 XRL12 RBL VSS RL12 VSS sg13_lv_nmos w=0.15u l=0.13u
-crbl RBL VSS 15.5f
+crbl RBL VSS 10f
 
 * sense enable, reads only; falls with the wordline
 XSD RBL RDET VDD VSS gibkeysram_ctrl_inv

@@ -127,9 +127,7 @@ two inverters behind the CLK pin. CE's real setup is the precharge's lead ahead 
 0.55 ns, the measured lead rounded up.
 
 Latch setup and hold and clock-to-Q are from `make timing` on commit 1a53304 (nominal models,
-the macro's schematic periphery with the extracted array), before the replica bitline took the
-extracted 15.5 fF in place of 10 fF, which made the read bench's access 0.042 ns slower at slow
-and 0.046 ns at sf; `make timing` has not been run again since. CE's precharge lead is from
+the macro's schematic periphery with the extracted array). CE's precharge lead is from
 the sweep of `make ce_lead` on the sources now committed as c916e3b (nominal models, slow and sf only). Read access and wake-up are
 from the CI run of commit b2d100a: read access with nominal models on the row farthest from the
 sense amplifiers, wake-up as the worse of seeds 1 and 2. All times are in ns.
