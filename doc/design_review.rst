@@ -300,12 +300,15 @@ not built yet, the row says so, and the part stands on the pending list (signoff
      - The write bench's bitline (7.2 fF) and the replica bitline (10 fF) kept their estimates,
        where the extracted bitline is 15.5 fF.
      - moderate
-     - Both take the extracted wire load, 15.5 fF (Magic's netlist: BL0 15.53 fF, of which
-       10.43 to VSS, 3.07 to VDDA and 1.93 to cell nodes).
+     - The write bench takes the extracted wire load, 15.5 fF (Magic's netlist: BL0 15.53 fF, of
+       which 10.43 to VSS, 3.07 to VDDA and 1.93 to cell nodes). The replica bitline keeps 10 fF
+       for now.
      - ``signoff sim signoff/gibkeysram.toml write --corner typ,slow,sf``, 40 samples: worst
-       0.567 ns at slow (0.471 before), 0.484 at sf, 0.362 at typ. The read bench at slow and sf,
-       nominal: access 1.969 and 1.594 ns (1.927 and 1.548 before), split at SAE 293.4 and 270.3 mV
-       (257.3 and 237.7), no error. The CI run repeats both rows.
+       0.567 ns at slow (0.471 before), 0.484 at sf, 0.362 at typ; the write row of the CI run
+       repeats it. With the replica at 15.5 fF the read bench met its rows (access 1.969 ns at slow
+       against 1.927, split at SAE 293.4 against 257.3 mV), but in the CI run of facb4a1 the macro
+       bench at fast, seed 2, stopped at 3.057 us with "timestep too small", so the replica went
+       back to 10 fF (pending replica_load).
    * - W7
      - LU.a is not measured by the project's rule script, and LU.b has 0.29 um left.
      - minor

@@ -908,3 +908,14 @@ powerup figures at 0.25 ns are not shown converged, and the other points of the 
 checked against a finer step. The
 CI's powerup runs of the chosen cell on the extracted array complete at 0.25 ns. The short
 pull-up's powerup runs were not made, for the time they would take.
+
+## The replica bitline's extracted load and a stop of the macro bench
+
+With the replica bitline at the extracted 15.5 fF in place of 10 fF, the read bench read right at
+slow and sf with 0.042 and 0.046 ns more access time and 36 and 33 mV more split at SAE. In the CI
+run of facb4a1 the macro bench at fast, seed 2, then stopped at 3.057 us ("timestep too small",
+no node recorded) after a clean first read pass, where the same run with 10 fF completes. The
+change moves SAE and so the whole trajectory of every access, and the stops of the kit's PSP
+models depend on that trajectory (tool notes of the kit), so the replica is back at 10 fF until a
+setting carries the macro bench through with 15.5 fF. The timing table and the sequencer's
+constraints keep their figures from 10 fF.
