@@ -46,7 +46,8 @@ not built yet, the row says so, and the part stands on the pending list (signoff
      - The model prints key_fail_log10 at the worst point with noise (an estimate from .noise),
        and its unit tests check the tail at p = 0.15 (1.94e-3) and p = 0.113. In the CI run of
        b2d100a it gave -10.6 and -9.0 at typ; at fs the model gave -3.7 and -4.7, over the
-       budget, which stands open with the choice of the cell (pending cell_choice).
+       budget; the cell trade found no cell under the leakage limit with margin that flips less
+       (W10), so it stands open (pending key_fail_fs).
    * - B4
      - Scaling the whole cell leaves the noise-free flip fraction unchanged.
      - serious
@@ -54,8 +55,8 @@ not built yet, the row says so, and the part stands on the pending list (signoff
        with another length, beside the chosen cell and its scaled neighbours.
      - ``make trade`` runs the chosen cell, the cell scaled up and down, another pull-up to
        pull-down mismatch ratio and another pull-up length through the snm, write, leak and model
-       benches; the table is in the datasheet. The powerup bench on each candidate is not built
-       yet (pending cell_choice).
+       benches; the table is in the datasheet. The powerup bench runs on the kit cell's sizes and
+       the cells between as well (W10), all but the short pull-up (pending trade_short_pull_up).
    * - B5
      - A 1.0/0.13 input pair needs about 112 mV of split, above the planned 100 mV, and the access
        budget did not add up.

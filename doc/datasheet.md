@@ -243,7 +243,8 @@ of the model of commit d3fbd84. At typical the model gives 3.444% (mean of the t
 10.947 and 8.741% lie above the transistors' 5.469 and 7.031% at that point. With noise, the key
 failure estimate at fs is 1e-3.7 and 1e-4.7, far above the budget of 1e-6 at the worst point. On
 the model's figures the key is therefore not yet good enough for BCH[255,21,111] at fs, and the
-choice of the cell (pending cell_choice) has to win that back.
+cell trade below found no cell under the leakage limit with margin that flips less, so it stands
+open (pending key_fail_fs).
 
 ## Cell trade
 
