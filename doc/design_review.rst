@@ -45,7 +45,7 @@ not built yet, the row says so, and the part stands on the pending list (signoff
        11.3%.
      - The model prints key_fail_log10 at the worst point with noise (an estimate from .noise),
        and its unit tests check the tail at p = 0.15 (1.94e-3) and p = 0.113. In the CI run of
-       b2d100a it gave -10.6 and -9.0 at typ; at fs the model gave -3.7 and -4.7, over the
+       e87f9e8 it gave -10.6 and -9.0 at typ; at fs the model gave -3.7 and -4.7, over the
        budget; the cell trade found no cell under the leakage limit with margin that flips less
        (W10), so it stands open (pending key_fail_fs).
    * - B4
@@ -106,7 +106,7 @@ not built yet, the row says so, and the part stands on the pending list (signoff
        with one draw and predicts the flips from the fitted correlation.
      - The model (model/) and its unit tests, a synthetic correlation with a known flip fraction
        and the worst point in both orders among them. The goal model_agreement_pp was met in the
-       CI run of b2d100a: the model gave 3.444% at typ against 3.711% from the transistors.
+       CI run of e87f9e8: the model gave 3.444% at typ against 3.711% from the transistors.
    * - L3
      - After RDY the header gate is held by nothing but off devices and drifts up in retention.
      - moderate
@@ -145,7 +145,7 @@ not built yet, the row says so, and the part stands on the pending list (signoff
      - ``make timing`` measures setup and hold of each input group on the control block and
        clock-to-Q on the whole macro at every corner (design notes and README). The sequencer's
        flow (flow/constraint.sdc) takes the worst of them, and CE's measured precharge lead, as
-       its port delays. Rows sequencer_setup and sequencer_hold were met in the CI run of b2d100a
+       its port delays. Rows sequencer_setup and sequencer_hold were met in the CI run of e87f9e8
        (1.720 and 0.125 ns).
    * - V1
      - In the macro bench at fast every read returns the next word, because the logic in the
@@ -240,7 +240,7 @@ not built yet, the row says so, and the part stands on the pending list (signoff
        the corners of ``make crossings`` left the CI's configuration (two read runs fewer).
        powerup_repeat, which signoff starts last, stops the bench clock across the sleep and
        uses KLU (a quarter fewer timepoints, 27% less time an analysis).
-     - ``.ci/run`` prints its wall time: 5286 s (88.1 min) for b2d100a with every run complete,
+     - ``.ci/run`` prints its wall time: 5352 s (89.2 min) for e87f9e8 with every run complete,
        with the model, the sequencer's bench and flow and two more planted faults added since
        3007e97 (4637 s, 77.3 min); within 90 minutes and over the 60 minute aim. The measured
        cost of each setting is in the design notes.
@@ -274,7 +274,7 @@ not built yet, the row says so, and the part stands on the pending list (signoff
        tries again after the minimum off time.
      - The sequencer bench (rows sequencer_bench and sequencer_reset) holds RDY stuck low, RDY late
        but inside the time-out, and wake falling while fail is up: 0 failures in 11090 checks and
-       no unknown output in the CI run of b2d100a, and the same on the flow's gate netlist
+       no unknown output in the CI run of e87f9e8, and the same on the flow's gate netlist
        (``make gates``).
    * - W4
      - The bitlines are precharged only in the CLK-low phase with CE high, so CE's real setup is

@@ -50,33 +50,33 @@ SystemVerilog in `rtl/`. It runs inside the macro's ngspice run through d_cosim 
 The array is simulated from its extracted layout (Magic, capacitance only, with the coupling
 between nets that no device joins split to VSS, see the design notes), and every other block from
 its schematic. Two mismatch seeds are run unless the row says otherwise. Every locked row comes
-from the CI run of commit b2d100a (a whole `.ci/run` from a clean clone, see run times below), in
+from the CI run of commit e87f9e8 (a whole `.ci/run` from a clean clone, see run times below), in
 which no run stopped. The header rows come from the header's own block bench on the schematic,
 and the rows outside CI name their make target and commit. The datasheet (doc/datasheet.md) holds
 the same figures by corner.
 
 | figure | limit | result | bench, corner, run |
 |---|---|---|---|
-| read access, CLK to Q | at most 5 ns | 1.171 typ, 1.927 slow, 0.850 fast, 1.548 sf, 1.509 fs ns; read_errors 0 | read, nominal models, CI run of b2d100a |
-| read power at 50 MHz | at most 0.3 mW | 0.0892 mW | read, typ, CI run of b2d100a |
-| bitline split at SAE | at least 150 mV (budget) | 269.6 typ, 257.3 slow, 290.5 fast, 237.7 sf, 280.1 fs mV | read, nominal models, CI run of b2d100a |
-| read SNM, worst of 40 samples, 1.08 V | at least 40 mV | 132.0 typ, 187.0 slow, 67.3 fast, 180.0 sf, 79.1 fs mV | snm, bitcell alone, CI run of b2d100a |
-| write, 2 ns wordline, worst of 40 samples | complete | 0.471 ns | write, slow, bitcell column, CI run of b2d100a |
-| whole macro, errors | 0 | 0 at every corner, both seeds, each with 64 reads, two write passes and one stream; worst bitline split 195.7 mV, one RDY edge in each run | macro, CI run of b2d100a |
-| wake-up, PWR_EN to settled and precharged array | at most 1000 ns | 310.8 typ, 431.2 slow, 230.7 fast, 351.1 sf, 291.1 fs ns (worse seed); the bitlines are precharged at the sequencer's first read | wakeup, CI run of b2d100a |
-| power-up flips against the 25 C, 1.2 V enrollment | at most 15% (stretch 8%) | at most 7.422% over the 40 runs of seeds 1 and 2 (fast, 85 C, 1.08 V, seed 2); at most 8.984% over every draw run, seeds 30001 and 30002 included (fs, 85 C, 1.08 V, seed 30001) | powerup, CI run of b2d100a; `make robustness` on 3703463 and c6012c8 |
-| ones in the response | 45 to 55% (stretch) | 46.875 to 52.344% on seeds 1 and 2; 46.875 to 56.641% over every draw run | powerup, CI run of b2d100a; `make robustness` |
-| power-up flips at typ, mean of two seeds of the worst point | stretch, compared with the model | 3.711% (85 C, 1.08 V) | powerup, CI run of b2d100a |
-| power-up flips, model, noise-free | within 5 points of the transistors at typ | 3.580 and 3.308% (mean 3.444%), 0.27 points from the transistors; 10.947 and 8.741% at fs | model, CI run of b2d100a (typ), `signoff sim` of the model of d3fbd84 (fs) |
+| read access, CLK to Q | at most 5 ns | 1.171 typ, 1.927 slow, 0.850 fast, 1.548 sf, 1.509 fs ns; read_errors 0 | read, nominal models, CI run of e87f9e8 |
+| read power at 50 MHz | at most 0.3 mW | 0.0892 mW | read, typ, CI run of e87f9e8 |
+| bitline split at SAE | at least 150 mV (budget) | 269.6 typ, 257.3 slow, 290.5 fast, 237.7 sf, 280.1 fs mV | read, nominal models, CI run of e87f9e8 |
+| read SNM, worst of 40 samples, 1.08 V | at least 40 mV | 132.0 typ, 187.0 slow, 67.3 fast, 180.0 sf, 79.1 fs mV | snm, bitcell alone, CI run of e87f9e8 |
+| write, 2 ns wordline, worst of 40 samples | complete | 0.567 ns | write, slow, bitcell column, CI run of e87f9e8 |
+| whole macro, errors | 0 | 0 at every corner, both seeds, each with 64 reads, two write passes and one stream; worst bitline split 195.7 mV, one RDY edge in each run | macro, CI run of e87f9e8 |
+| wake-up, PWR_EN to settled and precharged array | at most 1000 ns | 310.8 typ, 431.2 slow, 230.7 fast, 351.1 sf, 291.1 fs ns (worse seed); the bitlines are precharged at the sequencer's first read | wakeup, CI run of e87f9e8 |
+| power-up flips against the 25 C, 1.2 V enrollment | at most 15% (stretch 8%) | at most 7.422% over the 40 runs of seeds 1 and 2 (fast, 85 C, 1.08 V, seed 2); at most 8.984% over every draw run, seeds 30001 and 30002 included (fs, 85 C, 1.08 V, seed 30001) | powerup, CI run of e87f9e8; `make robustness` on 3703463 and c6012c8 |
+| ones in the response | 45 to 55% (stretch) | 46.875 to 52.344% on seeds 1 and 2; 46.875 to 56.641% over every draw run | powerup, CI run of e87f9e8; `make robustness` |
+| power-up flips at typ, mean of two seeds of the worst point | stretch, compared with the model | 3.711% (85 C, 1.08 V) | powerup, CI run of e87f9e8 |
+| power-up flips, model, noise-free | within 5 points of the transistors at typ | 3.580 and 3.308% (mean 3.444%), 0.27 points from the transistors; 10.947 and 8.741% at fs | model, CI run of e87f9e8 (typ), `signoff sim` of the model of d3fbd84 (fs) |
 | flips with noise and key failure after BCH[255,21,111], estimates from .noise | key failure at most 1e-6 (budget) | typ: 8.39 and 9.26%, log10 key failure -10.6 and -9.0; fs: 13.66 and 12.55%, log10 -3.7 and -4.7 (over the budget) | model, as above |
-| bits following stored data after a power-down | 0 | 0 and 0% at typ; 0% at every corner on seeds 30001 and 30002 | powerup_repeat, clock stopped across the sleep, CI run of b2d100a and `make robustness` |
-| retention leakage of the array | at most 300 nA | 274.0 and 276.4 nA fast | leak, CI run of b2d100a |
-| retention leakage of the drawn array alone | at most 300 nA | 274.0 and 276.4 fast, 3.50 and 3.52 typ, 0.186 slow nA | array_leak, own configuration, CI run of b2d100a |
+| bits following stored data after a power-down | 0 | 0 and 0% at typ; 0% at every corner on seeds 30001 and 30002 | powerup_repeat, clock stopped across the sleep, CI run of e87f9e8 and `make robustness` |
+| retention leakage of the array | at most 300 nA | 274.0 and 276.4 nA fast | leak, CI run of e87f9e8 |
+| retention leakage of the drawn array alone | at most 300 nA | 274.0 and 276.4 fast, 3.50 and 3.52 typ, 0.186 slow nA | array_leak, own configuration, CI run of e87f9e8 |
 | sleep current, PWR_EN low after a clear | - | 19.6 nA typ, 1383 nA fast | `make sleep` on 6b1a92c, nominal models |
 | edge cell's power-up bias against an inner cell | small against the decision's spread | up to 3.81 mV at r0c0 (0.28 of the pull-up pair's sigma), 25 C, 1.2 V | `make edge_bias` on Magic's netlist of the array of c916e3b, nominal tt |
 | cell trade, worst flips of four draws, schematic array | fewest flips that meets 300 nA with margin | chosen cell 12.50% at 281.1 nA stays; the kit's widths 8.59% at 298.8 nA, the kit's cell 4.30% at 468.6 nA | `make trade` on 660930c |
-| sequencer bench | 0 failures, 0 unknown outputs after reset | 0 of 11090 checks failed, 0 unknown outputs | seqbench, Icarus, CI run of b2d100a |
-| sequencer flow, slow and fast, 5% derate | slack at least 0, no route violation | setup 1.720 ns, hold 0.125 ns, 0 violations, 309 cells | seqflow, CI run of b2d100a |
+| sequencer bench | 0 failures, 0 unknown outputs after reset | 0 of 11090 checks failed, 0 unknown outputs | seqbench, Icarus, CI run of e87f9e8 |
+| sequencer flow, slow and fast, 5% derate | slack at least 0, no route violation | setup 1.720 ns, hold 0.125 ns, 0 violations, 309 cells | seqflow, CI run of e87f9e8 |
 | sequencer gate netlist in the macro's run | - | 0 stream errors on both typical seeds, keys equal to the RTL's | `make gates` on 660930c |
 | CE lead before CLK rise (precharge) | - | 0.532 ns slow, 0.377 ns sf (first access after RDY, 150 mV at SAE) | the sweep of `make ce_lead` on the sources now committed as c916e3b, nominal models |
 | header wake-up | budget 500 ns at slow | 178.0 typ, 332.2 slow, 104.3 fast, 230.2 sf, 157.2 fs ns | header block bench (`make header`) |
@@ -139,13 +139,13 @@ The plots are written by `make plots` (`scripts/plot_layout.py`).
 
 ## Bench run times
 
-Measured in the CI run of b2d100a (ten jobs sharing eight cores), from each run's files, so they
-are upper figures for one core. That whole `.ci/run` took 5286 s (88.1 min) from a clean clone
-with an empty HOME and every run complete, within the 90 minutes asked for and over the 60 minute
-aim. For its first hour a second run of the same configuration shared the machine at the lowest
-priority, taking about 2% of a core for each of its ten jobs. Both configurations ended SIGNOFF
-PASS (`signoff/gibkeysram_array.toml` and `signoff/gibkeysram.toml`), and `.ci/run` exited 0. The
-rows left in `signoff/pending` are parts not built yet, under the project's own keys.
+The run times below were measured in the CI run of b2d100a, a commit that did not land, whose
+benches are those of c916e3b (ten jobs sharing eight cores), from each run's files, so they are
+upper figures for one core. The whole `.ci/run` of e87f9e8 from a clean clone, with an empty HOME
+and every run complete, took 5352 s (89.2 min), within the 90 minutes asked for and
+over the 60 minute aim. Both configurations ended SIGNOFF PASS (`signoff/gibkeysram_array.toml`
+and `signoff/gibkeysram.toml`), and `.ci/run` exited 0. The rows left in `signoff/pending` are
+parts not built yet or not yet mended, under the project's own keys.
 
 | bench | run time | budget on one core |
 |---|---|---|

@@ -129,7 +129,7 @@ two inverters behind the CLK pin. CE's real setup is the precharge's lead ahead 
 Latch setup and hold and clock-to-Q are from `make timing` on commit 1a53304 (nominal models,
 the macro's schematic periphery with the extracted array). CE's precharge lead is from
 the sweep of `make ce_lead` on the sources now committed as c916e3b (nominal models, slow and sf only). Read access and wake-up are
-from the CI run of commit b2d100a: read access with nominal models on the row farthest from the
+from the CI run of commit e87f9e8: read access with nominal models on the row farthest from the
 sense amplifiers, wake-up as the worse of seeds 1 and 2. All times are in ns.
 
 | corner | process | VDD (V) | temp (C) | CE lead (precharge) | WE setup / hold | A setup / hold | D setup / hold | CLK to Q min / max | read access | wake-up |
@@ -159,7 +159,7 @@ from the replica and Q follows.
 
 ## Electrical characteristics
 
-From the CI run of commit b2d100a. Read SNM and the write time are schematic figures of the
+From the CI run of commit e87f9e8. Read SNM and the write time are schematic figures of the
 bitcell (and of one column for the write), the others are on the extracted array with the
 periphery's schematic. Retention leakage at fast is the leak bench of the macro's configuration
 (274.0 and 276.4 nA), and at typ and slow the array alone in its own configuration, which gave
@@ -170,10 +170,10 @@ the same 274.0 and 276.4 nA at fast.
 | read power (mW) | 50 MHz, every Q bit toggling, nominal models | 0.0892 | 0.0695 | 0.1139 | 0.0702 | 0.0734 | 0.3 at typ |
 | retention leakage of the array (nA) | PWR_EN high, CE low, checkerboard stored, worse of seeds 1 and 2 | 3.52 | 0.186 | 276.4 | - | - | 300 at fast |
 | read SNM (mV) | worst of 40 samples, 1.08 V | 132.0 | 187.0 | 67.3 | 180.0 | 79.1 | at least 40 |
-| write time (ns) | worst of 40 samples, 1.08 V, -40 C, 2 ns wordline | - | 0.471 | - | - | - | complete in 2 |
+| write time (ns) | worst of 40 samples, 1.08 V, -40 C, 2 ns wordline | - | 0.567 | - | - | - | complete in 2 |
 | sleep current (nA) | PWR_EN low after a clear, clock low, nominal models (`make sleep`) | 19.6 | - | 1383 | - | - | - |
 
-The write completes with 1.53 ns of margin inside the 2 ns wordline pulse in the worst of 40
+The write completes with 1.43 ns of margin inside the 2 ns wordline pulse in the worst of 40
 samples. Retention leakage is taken from the end of a transient with the bitlines floating as an
 idle macro leaves them. The sleep current is the macro's current from its supply pin 2.5 to 3 us
 into benches/sleep.sp, after a power-up and PWR_EN low from 0.8 us, with VDDA discharged to
@@ -191,7 +191,7 @@ are silent in a transient.
 
 ### Transistors
 
-Flips in % of the 256 cells, from the powerup bench in the CI run of commit b2d100a (extracted
+Flips in % of the 256 cells, from the powerup bench in the CI run of commit e87f9e8 (extracted
 array, seeds 1 and 2, given as seed 1 / seed 2). The limit is 15% at every point and corner, and
 the stretch goal 8%.
 
@@ -237,7 +237,7 @@ bandwidth, and is added independently at each power-up. Key failure is the chanc
 | log10 key failure, estimate from .noise | -10.61 | -9.01 | -3.70 | -4.69 |
 | offset sign against the block's own ramp | 97.5% | 98.4% | 96.9% | 96.6% |
 
-The typical columns are from the CI run of commit b2d100a, the fs columns from `signoff sim` runs
+The typical columns are from the CI run of commit e87f9e8, the fs columns from `signoff sim` runs
 of the model of commit d3fbd84. At typical the model gives 3.444% (mean of the two seeds) against
 3.711% from the transistors (model_agreement_pp 0.27 points, goal at most 5). At fs the model's
 10.947 and 8.741% lie above the transistors' 5.469 and 7.031% at that point. With noise, the key
@@ -332,12 +332,12 @@ header is not left powered, and the next wake starts again with the whole off ti
 
 | figure | result | run |
 |---|---|---|
-| sequencer bench, failed checks | 0 of 11090 | seqbench (Icarus, RTL), CI run of b2d100a |
-| outputs unknown after reset | 0 of 36 bits, after reset in each of the 7 states | seqbench, CI run of b2d100a |
-| setup slack, slow and fast, 5% derate | 1.720 ns (slow), 1.887 ns (fast) | seqflow, CI run of b2d100a |
-| hold slack, slow and fast, 5% derate | 0.299 ns (slow), 0.125 ns (fast) | seqflow, CI run of b2d100a |
-| routing violations | 0 | seqflow, CI run of b2d100a |
-| cells, core area | 309 cells, 10048 um2 | seqflow, CI run of b2d100a |
+| sequencer bench, failed checks | 0 of 11090 | seqbench (Icarus, RTL), CI run of e87f9e8 |
+| outputs unknown after reset | 0 of 36 bits, after reset in each of the 7 states | seqbench, CI run of e87f9e8 |
+| setup slack, slow and fast, 5% derate | 1.720 ns (slow), 1.887 ns (fast) | seqflow, CI run of e87f9e8 |
+| hold slack, slow and fast, 5% derate | 0.299 ns (slow), 0.125 ns (fast) | seqflow, CI run of e87f9e8 |
+| routing violations | 0 | seqflow, CI run of e87f9e8 |
+| cells, core area | 309 cells, 10048 um2 | seqflow, CI run of e87f9e8 |
 | gate netlist in the macro's run | 0 stream errors, keys equal to the RTL's on both seeds | `make gates`, typ |
 
 The bench drives the sequencer against a behavioural model of the macro's port that flags PWR_EN
