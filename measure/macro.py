@@ -104,12 +104,17 @@ def stream_bits(words):
     return grid
 
 
+def node_bits(states, supply):
+    """Bit of each cell from its split; -1 where the split is under half the supply."""
+    bits = (states > 0).astype(int)
+    bits[np.abs(states) < 0.5 * supply] = -1
+    return bits
+
+
 def stream_errors(words, states, supply):
     """Streamed bits that differ from their cell or whose cell is not split by half the supply."""
-    bits = stream_bits(words)
-    resolved = np.abs(states) >= 0.5 * supply
-    node_bits = (states > 0).astype(int)
-    return int(np.sum((bits != node_bits) | ~resolved))
+    nodes = node_bits(states, supply)
+    return int(np.sum((stream_bits(words) != nodes) | (nodes < 0)))
 
 
 def worst_split(time, split, enable, supply):

@@ -11,19 +11,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.macro import BITS, WORDS, cell_states, read_hex_lines, stream_bits, stream_errors  # noqa: E402
+from measure.macro import (  # noqa: E402
+    BITS, WORDS, cell_states, node_bits, read_hex_lines, stream_bits, stream_errors,
+)
 
 PROGRESS = "demo: "
 DECIDED = ("demo: race decided at", "cells_race.txt")
 READY = ("demo: RDY at", "cells_rdy.txt")
 POLL_SECONDS = 1.0
-
-
-def node_bits(states, supply):
-    """Bit of each cell from its split; -1 where the split is under half the supply."""
-    bits = (states > 0).astype(int)
-    bits[np.abs(states) < 0.5 * supply] = -1
-    return bits
 
 
 def node_words(bits):
