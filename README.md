@@ -63,7 +63,7 @@ the same figures by corner.
 | read SNM, worst of 40 samples, 1.08 V | at least 40 mV | 132.0 typ, 187.0 slow, 67.3 fast, 180.0 sf, 79.1 fs mV | snm, bitcell alone, CI run of e87f9e8 |
 | write, 2 ns wordline, worst of 40 samples | complete | 0.567 ns | write, slow, bitcell column, CI run of e87f9e8 |
 | whole macro, errors | 0 | 0 at every corner, both seeds, each with 64 reads, two write passes and one stream; worst bitline split 195.7 mV, one RDY edge in each run | macro, CI run of e87f9e8 |
-| wake-up, PWR_EN to settled and precharged array | at most 1000 ns | 310.8 typ, 431.2 slow, 230.7 fast, 351.1 sf, 291.1 fs ns (worse seed); the bitlines are precharged at the sequencer's first read | wakeup, CI run of e87f9e8 |
+| wake-up, PWR_EN to settled and precharged array | at most 1000 ns | 310.8 typ, 431.2 slow, 230.7 fast, 351.1 sf, 291.1 fs ns (worse of seeds 1 and 2); at most 491.0 ns over every draw run to completion (slow, seed 30002), as the wake-up moves in whole clock cycles with the draw; the bitlines are precharged at the sequencer's first read | wakeup, CI run of e87f9e8; `make robustness` on 3703463 |
 | power-up flips against the 25 C, 1.2 V enrollment | at most 15% (stretch 8%) | at most 7.422% over the 40 runs of seeds 1 and 2 (fast, 85 C, 1.08 V, seed 2); at most 8.984% over every draw run, seeds 30001 and 30002 included (fs, 85 C, 1.08 V, seed 30001) | powerup, CI run of e87f9e8; `make robustness` on 3703463 and c6012c8 |
 | ones in the response | 45 to 55% (stretch) | 46.875 to 52.344% on seeds 1 and 2; 46.875 to 56.641% over every draw run | powerup, CI run of e87f9e8; `make robustness` |
 | power-up flips at typ, mean of two seeds of the worst point | stretch, compared with the model | 3.711% (85 C, 1.08 V) | powerup, CI run of e87f9e8 |

@@ -103,9 +103,12 @@ passes about half the supply (power-up plot under Fingerprint).
 
 ### Retention
 
-With PWR_EN high and CE low (or CLK stopped), the wordlines are low, the bitlines float and the
-header gate is clamped to VSS by RDY. The gate was held within 0.20 mV of VSS for 1 ms at fast and
-fs (1.32 V, 85 C).
+With PWR_EN high and CE low, the wordlines are low, the bitlines float and the header gate is
+clamped to VSS by RDY. The gate was held within 0.20 mV of VSS for 1 ms at fast and fs (1.32 V,
+85 C).
+
+Retention needs CE low, whether CLK runs or not. A clock stopped low with CE high keeps every
+bitline precharged, and the array then leaks over its retention limit.
 
 ## Timing
 
@@ -145,6 +148,13 @@ first access after RDY, when every bitline starts at VSS (0.433 ns at slow and 0
 a read right after a write). The CE input latch itself needs -0.060 to -0.030 ns of setup and
 0.104 to 0.194 ns of hold. The limit on read access is 5 ns and on wake-up 1000 ns at every
 corner.
+
+The wake-up moves with the mismatch draw in whole clock cycles, because RDY's time moves with the
+header's devices and the two-flop synchroniser and the settle count put the first read on a clock
+edge. Over every draw run to completion, seeds 30001 and 30002 of `make robustness` on commit
+3703463 included, the worst wake-up is 491.0 ns (slow, seed 30002), against the table's 431.2 ns.
+The wakeup runs of seed 30001 at fs and sf stopped in the race and gave no figure (pending
+harness_stops).
 
 | parameter | value |
 |---|---|
@@ -191,9 +201,12 @@ are silent in a transient.
 
 ### Transistors
 
-Flips in % of the 256 cells, from the powerup bench in the CI run of commit e87f9e8 (extracted
-array, seeds 1 and 2, given as seed 1 / seed 2). The limit is 15% at every point and corner, and
-the stretch goal 8%.
+Flips in % of the 256 cells, from the powerup bench in the CI run of commit e87f9e8 (seeds 1 and
+2, given as seed 1 / seed 2). The limit is 15% at every point and corner, and the stretch goal 8%.
+The array is its extraction with every coupling between two nets that no device joins split to
+VSS, so these flip figures, and the model's agreement with them, are on that split netlist, which
+has moved the flip figure by up to 2.3 points against Magic's netlist as extracted (design review,
+W2).
 
 | corner | -40 C, 1.08 V | -40 C, 1.32 V | 85 C, 1.08 V | 85 C, 1.32 V | ones in the enrollment |
 |---|---|---|---|---|---|
@@ -315,7 +328,7 @@ which the macro samples it, and hands the port to the host on a falling edge as 
 | host_rdata[7:0] | out | the macro's Q |
 | ready | out | the key has been streamed and the host owns the port |
 | key_byte[7:0], key_valid | out | one streamed word of the power-up response a cycle, words 0 to 31 in order |
-| key_done | out | one cycle after the last word |
+| key_done | out | high for one cycle, together with word 31's key_valid |
 | fail | out | RDY did not come within the time-out. Held until wake falls |
 | pwr_en, ce, we, a[4:0], d[7:0] | out | the macro's inputs |
 | q[7:0], rdy | in | the macro's outputs. rdy passes a two-flop synchroniser |
