@@ -142,10 +142,13 @@ The plots are written by `make plots` (`scripts/plot_layout.py`).
 The run times below were measured in the CI run of b2d100a, a commit that did not land, whose
 benches are those of c916e3b (ten jobs sharing eight cores), from each run's files, so they are
 upper figures for one core. The whole `.ci/run` of e87f9e8 from a clean clone, with an empty HOME
-and every run complete, took 5352 s (89.2 min), within the 90 minutes asked for and
-over the 60 minute aim. Both configurations ended SIGNOFF PASS (`signoff/gibkeysram_array.toml`
-and `signoff/gibkeysram.toml`), and `.ci/run` exited 0. The rows left in `signoff/pending` are
-parts not built yet or not yet mended, under the project's own keys.
+and every run complete, took 5352 s (89.2 min), within the 90 minutes asked for and over the 60
+minute aim. Both configurations ended SIGNOFF PASS (`signoff/gibkeysram_array.toml` and
+`signoff/gibkeysram.toml`), and `.ci/run` exited 0. A later whole `.ci/run` of afaa526, whose
+changes from e87f9e8 are in documents and in one helper that the macro bench's stream check and the
+demo's response printer share, took 5104 s (85.1 min) from a clean clone with an empty HOME, with no
+run stopped, both configurations SIGNOFF PASS and the same powerup, ones and model figures. The rows
+left in `signoff/pending` are parts not built yet or not yet mended, under the project's own keys.
 
 | bench | run time | budget on one core |
 |---|---|---|
